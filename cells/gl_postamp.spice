@@ -1,0 +1,45 @@
+.subckt gl_postamp VDD VSS TOUT VPOST PD PDB NB VTUNE
+
+* POST-AMPLIFIER
+* The switch's on-resistance (about 80 Ohm) is part of the degeneration. L = 0.25 keeps its
+* leakage in power-down near 0.1 nA at ff, 85 C, where L = 0.15 leaks about 0.4 uA.
+XMSW SW PD VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 ; 6 um fingers, 82 Ohm on
+XRS SW S VSS sky130_fd_pr__res_high_po w=8 l=2.5 ; 154 Ohm, wide for 0.6 mA
+XMP VPOST TOUT S VDD sky130_fd_pr__pfet_01v8 w=90 l=0.18 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64 ; 0.59 mA at TOUT 0.62 V, L 0.18 for output resistance
+
+* SINK AND DIVIDER
+XMSINK VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; 8 NB units, 160 uA
+* k = 3/5 from five equal units, Thevenin 1.0 kOhm, about 0.28 mA
+XRD1 VPOST DA VSS sky130_fd_pr__res_high_po w=1.41 l=2.4 ; 830 Ohm unit
+XRD2 DA G1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+XRD3 G1 DB VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+XRD4 DB DC VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+XRD5 DC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+
+* GYRATOR
+* M1 runs near threshold, so VPOST settles near V_GS(M1)/k
+XM1 Y G1 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; 27 uA, gm1 0.5 mS
+XM2 VSS Y VPOST VPOST sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; own n-well on VPOST, 0.15 mA, gm2 0.85 mS
+* R_Y, 3.3 kOhm from four divider units, sets k*gm1*R_Y near 0.9
+XRY1 Y YR1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+XRY2 YR1 YR2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+XRY3 YR2 YR3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+XRY4 YR3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
+* C_Y is a PMOS gate to VDD so that it stays in inversion with Y near 0.2 V
+XMCY VDD Y VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; with parasitics 110 fF, zero near 510 MHz
+XMIY Y PG VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; I_Y, 2.5 times the reference
+
+* Y CURRENT REFERENCE AND TRIM
+* A PMOS diode needs an NMOS sink, so the reference is an NB unit plus the trim.
+XMPG PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; wide so PG leaves headroom for the trim device
+XMREF PG NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NB unit, 20 uA
+* VTUNE sees a gate only
+XMTUNE PG VTUNE T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps the trim linear down to 0.6 V
+XRT T TB VSS sky130_fd_pr__res_high_po w=0.35 l=18 ; 18.9 kOhm, I_Y -29 % to +33 % over 0.6 to 1.2 V
+XMTSW TB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens the trim branch in power-down
+
+* POWER-DOWN
+XMCLP PG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror gate to VDD
+XMPDV VPOST PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPDY Y PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends gl_postamp
