@@ -1,0 +1,1 @@
+"""gleam-link measurement code and model."""

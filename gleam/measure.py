@@ -1,0 +1,325 @@
+"""Figures of the gleam-link benches, read from the raw files that the decks write.
+
+Run as `python3 -m gleam.measure ac|noise|wake [options]` from a bench's post step: it reads the
+raw files in $SIGNOFF_DIR (or --dir) and prints `name = value` lines. Any missing, short or
+inconsistent input ends the run with a message and a non-zero exit. A complete wake run in which
+the receiver does not wake (a dead bias line, an end outside the band, a drifting end) prints
+`wake_ns = inf` with the figures that still stand, so that the wake row fails.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from gleam import raw
+
+
+class MeasureError(ValueError):
+    """Data that no figure can honestly be taken from."""
+
+
+# FREQUENCY RESPONSE
+
+def _log_interp(freq, values, at):
+    if at < freq[0] or at > freq[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(np.log10(at), np.log10(freq), values))
+
+
+def level_db(freq, response, at):
+    """|response| in dB at one frequency, interpolated on log f."""
+    magnitude = 20 * np.log10(np.abs(response))
+    return _log_interp(np.asarray(freq), magnitude, at)
+
+
+def bandwidth(freq, response, reference_hz=1e6, drop_db=3.0):
+    """The first frequency above reference_hz where |response| falls drop_db below its value there."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = 20 * np.log10(np.abs(response))
+    target = _log_interp(freq, magnitude, reference_hz) - drop_db
+    start = np.searchsorted(freq, reference_hz)
+    for index in range(max(start, 1), len(freq)):
+        if magnitude[index] <= target < magnitude[index - 1]:
+            low, high = np.log10(freq[index - 1]), np.log10(freq[index])
+            share = (magnitude[index - 1] - target) / (magnitude[index - 1] - magnitude[index])
+            return float(10 ** (low + share * (high - low)))
+    raise MeasureError(f"the response never falls {drop_db} dB below its {reference_hz:g} Hz value "
+                       f"by {freq[-1]:g} Hz")
+
+
+def peaking(freq, response, reference_hz=1e6):
+    """How far |response| rises above its reference_hz value, in dB (0 when it never does)."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = 20 * np.log10(np.abs(response))
+    reference = _log_interp(freq, magnitude, reference_hz)
+    above = magnitude[freq >= reference_hz]
+    return max(0.0, float(above.max() - reference))
+
+
+# TIME RESPONSE
+
+def crossing(time, trace, level, direction):
+    """Time of the first crossing of level, direction 'fall' or 'rise'. Fails on the other edge."""
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    above = trace > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) == 0:
+        raise MeasureError(f"the trace never crosses {level:g}")
+    index = changes[0]
+    found = "fall" if above[index] else "rise"
+    if found != direction:
+        raise MeasureError(f"the first edge through {level:g} is a {found}, expected a {direction}")
+    share = (level - trace[index]) / (trace[index + 1] - trace[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def settling(time, trace, final, band, after):
+    """Time after `after` of the last exit from final +- band; fails when the end is outside it."""
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    outside = np.abs(trace - final) > band
+    if outside[-1]:
+        raise MeasureError(f"the trace ends at {trace[-1]:.6g}, outside {final:.6g} +- {band:.3g}")
+    window = time >= after
+    candidates = np.nonzero(outside & window)[0]
+    if len(candidates) == 0:
+        return 0.0
+    index = candidates[-1]
+    edge = final + band if trace[index] > final else final - band
+    share = (edge - trace[index]) / (trace[index + 1] - trace[index])
+    exit_time = time[index] + share * (time[index + 1] - time[index])
+    return float(exit_time - after)
+
+
+def window_mean(time, trace, start, stop):
+    """Time-weighted mean of a trace between start and stop."""
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, time, trace), grid) / (stop - start))
+
+
+def end_slope(time, trace, span):
+    """Least-squares slope of the last `span` seconds of a trace."""
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    grid = np.linspace(time[-1] - span, time[-1], 201)
+    return float(np.polyfit(grid, np.interp(grid, time, trace), 1)[0])
+
+
+# WORST CASE
+
+def worst(results, sense):
+    """The worst of several results: the lowest for a 'min' limit, the highest for a 'max' one.
+
+    results maps a corner name to its value; the answer is (corner, value).
+    """
+    if not results:
+        raise MeasureError("no results to choose a worst from")
+    if sense not in ("min", "max"):
+        raise MeasureError(f"sense must be 'min' or 'max', not '{sense}'")
+    pick = min if sense == "min" else max
+    corner = pick(results, key=lambda name: results[name])
+    return corner, results[corner]
+
+
+# BENCHES
+
+def measure_ac(folder, reference_hz=1e6):
+    plot = raw.plot_named(raw.read(os.path.join(folder, "ac.raw")), "AC")
+    freq = plot.scale
+    zt = plot.find("v(out)")
+    tout = plot.find("v(xdut.tout)")
+    vpost = plot.find("v(xdut.vpost)")
+    post = vpost / tout
+    figures = {
+        "zt_dbohm": level_db(freq, zt, reference_hz),
+        "peaking_db": peaking(freq, zt, reference_hz),
+        "post_gain": 10 ** (level_db(freq, post, reference_hz) / 20),
+        "shelf_db": peaking(freq, post, reference_hz),
+    }
+    # A response with no -3 dB point gets no bandwidth, and the bandwidth rows fail on it.
+    try:
+        figures["bw_mhz"] = bandwidth(freq, zt, reference_hz) / 1e6
+    except MeasureError as error:
+        print(f"gleam.measure ac: no bandwidth: {error}", file=sys.stderr)
+        figures["bw_mhz"] = float("nan")
+    return figures
+
+
+def measure_noise(folder, groups):
+    plots = raw.read(os.path.join(folder, "noise.raw"))
+    spectra = raw.plot_named(plots, "Noise Spectral")
+    freq = spectra.scale
+    inoise = spectra.find("inoise_spectrum")
+    onoise = spectra.find("onoise_spectrum")
+    in_rms = float(np.sqrt(np.trapezoid(inoise ** 2, freq)))
+    out_power = float(np.trapezoid(onoise ** 2, freq))
+    if out_power <= 0:
+        raise MeasureError("the output noise is zero")
+    figures = {"in_rms_na": in_rms * 1e9}
+    for label, patterns in groups.items():
+        power = 0.0
+        matched = 0
+        for name in spectra.names:
+            lower = name.lower()
+            # only whole-device vectors, not their 1/f or thermal parts
+            if not lower.startswith("onoise") or lower == "onoise_spectrum":
+                continue
+            if lower.endswith(("_1overf", "_thermal", ".1overf", ".id", ".igb", ".igd", ".igs",
+                               ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg", ".rs")):
+                continue
+            if any(pattern.lower() in lower for pattern in patterns):
+                power += float(np.trapezoid(spectra.data[name] ** 2, freq))
+                matched += 1
+        if matched == 0:
+            raise MeasureError(f"no noise source matches group '{label}' ({', '.join(patterns)})")
+        figures[f"{label}_share_pct"] = 100 * power / out_power
+    return figures
+
+
+class NotSettled(MeasureError):
+    """A wake run that is complete and readable, in which the receiver does not wake."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def _read_wake(folder, stop):
+    op = raw.plot_named(raw.read(os.path.join(folder, "op.raw")), "Operating")
+    tran = raw.plot_named(raw.read(os.path.join(folder, "tran.raw")), "Transient")
+    if tran.scale[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the transient stops at {tran.scale[-1]:g} s, short of {stop:g} s")
+    return op, tran
+
+
+def _settle_after(op, tran, fall, figures, band, span, live, slope_limit):
+    """Time from PD's fall at `fall` until OUT stays within band of the .op value, in s."""
+    time = tran.scale
+    vdd = float(op.find("v(vdd)")[0])
+    final = float(op.find("v(out)")[0])
+    nb_final = float(op.find("v(xdut.nb)")[0])
+    pb_final = float(op.find("v(xdut.pb)")[0])
+    out = tran.find("v(out)")
+    nb = tran.find("v(xdut.nb)")
+    pb = tran.find("v(xdut.pb)")
+    if nb_final < live or vdd - pb_final < live:
+        raise NotSettled(f"a bias line is dead at the operating point (NB {nb_final:.3f} V, "
+                         f"PB {pb_final:.3f} V, supply {vdd:.3f} V)", figures)
+    if nb[-1] < live or vdd - pb[-1] < live:
+        raise NotSettled(f"a bias line is dead at the end of the run (NB {nb[-1]:.3f} V, "
+                         f"PB {pb[-1]:.3f} V)", figures)
+    try:
+        wake = settling(time, out, final, band * abs(final), fall)
+    except MeasureError as error:
+        raise NotSettled(str(error), figures) from error
+    slope = end_slope(time, out, span)
+    limit = slope_limit if slope_limit is not None else band * abs(final) / 10e-6
+    if abs(slope) > limit:
+        raise NotSettled(f"OUT still drifts at {slope * 1e-3:.3g} mV/us at the end of the run",
+                         figures)
+    return wake, slope
+
+
+def measure_wake(folder, stop, edge, band=0.02, span=200e-9, live=0.3, slope_limit=None):
+    op, tran = _read_wake(folder, stop)
+    time = tran.scale
+    vdd = float(op.find("v(vdd)")[0])
+    pd = tran.find("v(pd)")
+    nb = tran.find("v(xdut.nb)")
+    supply = -tran.find("i(vdd)")
+    fall = crossing(time, pd, vdd / 2, "fall")
+    if abs(fall - edge) > 5e-9:
+        raise MeasureError(f"PD falls at {fall:g} s, not at the bench's {edge:g} s")
+
+    # STATIC FIGURES
+    # the window stops 5 ns short of PD's edge so that the edge's own charge stays out
+    figures = {
+        "ipd_ua": window_mean(time, supply, edge - 100e-9, edge - 5e-9) * 1e6,
+        "power_mw": window_mean(time, supply, stop - span, stop) * vdd * 1e3,
+        "vpost_v": float(op.find("v(xdut.vpost)")[0]),
+        "vout_mv": float(op.find("v(out)")[0]) * 1e3,
+    }
+
+    # WAKE
+    wake, slope = _settle_after(op, tran, fall, figures, band, span, live, slope_limit)
+    after = time >= fall
+    nb_final = float(op.find("v(xdut.nb)")[0])
+    try:
+        start = crossing(time[after], nb[after], 0.9 * nb_final, "rise") - fall
+    except MeasureError as error:
+        raise NotSettled(f"the bias start is not found: {error}", figures) from error
+    figures["bias_start_ns"] = start * 1e9
+    figures["wake_ns"] = wake * 1e9
+    figures["settle_slope"] = slope * 1e-3
+    return figures
+
+
+def measure_rewake(folder, stop, band=0.02, span=200e-9, live=0.3, slope_limit=None):
+    """Wake after the last of several PD pulses; the first PD fall wakes the receiver."""
+    op, tran = _read_wake(folder, stop)
+    time = tran.scale
+    vdd = float(op.find("v(vdd)")[0])
+    pd = tran.find("v(pd)")
+    above = pd > vdd / 2
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) < 2:
+        raise MeasureError(f"PD falls {len(falls)} times; the bench needs a wake and a re-wake")
+    fall = crossing(time[falls[-1]:], pd[falls[-1]:], vdd / 2, "fall")
+    wake, _ = _settle_after(op, tran, fall, {}, band, span, live, slope_limit)
+    return {"rewake_ns": wake * 1e9}
+
+
+def _time(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gleam.measure")
+    parser.add_argument("bench", choices=["ac", "noise", "wake", "rewake"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--stop", default="1500n", help="wake: the transient's stop time")
+    parser.add_argument("--edge", default="200n", help="wake: when PD falls")
+    parser.add_argument("--group", action="append", default=[],
+                        help="noise: LABEL=PATTERN[,PATTERN] for a share figure")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "ac":
+            figures = measure_ac(args.dir)
+        elif args.bench == "noise":
+            groups = {}
+            for item in args.group:
+                label, _, patterns = item.partition("=")
+                if not label or not patterns:
+                    raise MeasureError(f"bad --group '{item}'")
+                groups[label] = patterns.split(",")
+            figures = measure_noise(args.dir, groups)
+        elif args.bench == "wake":
+            figures = measure_wake(args.dir, _time(args.stop), _time(args.edge))
+        else:
+            figures = measure_rewake(args.dir, _time(args.stop))
+    except NotSettled as error:
+        # a receiver that never wakes is a failing figure, not a failed measurement
+        print(f"gleam.measure {args.bench}: the receiver does not wake: {error}", file=sys.stderr)
+        figures = dict(error.figures, **{f"{args.bench}_ns": float("inf")})
+    except (raw.RawError, MeasureError) as error:
+        print(f"gleam.measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

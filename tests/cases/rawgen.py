@@ -1,0 +1,76 @@
+"""Writes small ngspice-format raw files for the measurement tests."""
+
+import numpy as np
+
+
+def write_raw(path, plotname, names, columns, complex_values=False, binary=True, points=None):
+    """One plot; names[0] is the scale. points overrides the header's count (to cut a file)."""
+    columns = [np.asarray(column) for column in columns]
+    count = len(columns[0]) if points is None else points
+    kinds = ["frequency" if plotname.startswith("AC") else "time"] + ["voltage"] * (len(names) - 1)
+    lines = [
+        "Title: gleam-link test case",
+        "Date: test",
+        f"Plotname: {plotname}",
+        f"Flags: {'complex' if complex_values else 'real'}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {count}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    table = np.column_stack(columns)
+    with open(path, "wb") as handle:
+        if binary:
+            handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+            if complex_values:
+                pairs = np.empty(table.shape + (2,))
+                pairs[..., 0] = table.real
+                pairs[..., 1] = table.imag
+                handle.write(pairs.astype("<f8").tobytes())
+            else:
+                handle.write(table.real.astype("<f8").tobytes())
+        else:
+            handle.write(("\n".join(lines) + "\nValues:\n").encode())
+            for index, row in enumerate(table):
+                for column, value in enumerate(row):
+                    text = f"{value.real:.15e},{value.imag:.15e}" if complex_values else f"{value.real:.15e}"
+                    prefix = f" {index}" if column == 0 else ""
+                    handle.write(f"{prefix}\t{text}\n".encode())
+
+
+def wake_case(folder, kind="good", vdd=1.8, final=0.55, tau=40e-9, edge=200e-9, stop=1.5e-6):
+    """op.raw and tran.raw of a wake run.
+
+    kind: good (settles), swapped (PD rises at the edge), dead (bias never starts and the
+    operating point sits in the zero-current state), cut (the run ends at 1.2 us with a
+    consistent header), ramp (OUT never settles), rewake (settles, then PD is high again from
+    1.0 us for 40 ns and OUT restarts from zero; stop should be 2.5 us).
+    """
+    nb_final, pb_final = 0.75, 1.0
+    op_nb, op_pb, op_out = nb_final, pb_final, final
+    time = np.linspace(0, 1.2e-6 if kind == "cut" else stop, 3001)
+    after = np.clip(time - edge, 0, None)
+    pd = np.where(time < edge, vdd, 0.0) if kind != "swapped" else np.where(time < edge, 0.0, vdd)
+    nb = np.where(time < edge, 0.0, nb_final * (1 - np.exp(-after / 20e-9)))
+    pb = np.where(time < edge, vdd, vdd - (vdd - pb_final) * (1 - np.exp(-after / 20e-9)))
+    out = np.where(time < edge, 0.0, final * (1 - np.exp(-after / tau)))
+    if kind == "dead":
+        nb = np.zeros_like(time)
+        pb = np.full_like(time, vdd)
+        out = np.full_like(time, 0.02)
+        op_nb, op_pb, op_out = 0.0, vdd, 0.02
+    if kind == "rewake":
+        second, width = 1.0e-6, 40e-9
+        pulse = (time >= second) & (time < second + width)
+        pd = np.where(pulse, vdd, pd)
+        again = np.clip(time - second - width, 0, None)
+        out = np.where(time < second, out, np.where(pulse, 0.0, final * (1 - np.exp(-again / tau))))
+    if kind == "ramp":
+        out = np.where(time < edge, 0.0, final * after / (stop - edge) * 1.5)
+    supply = -np.where(time <= edge, 0.5e-6, 2.5e-3)
+    write_raw(f"{folder}/op.raw", "Operating Point", ["v(vdd)", "v(out)", "v(xdut.nb)", "v(xdut.pb)",
+              "v(xdut.vpost)"], [[vdd], [op_out], [op_nb], [op_pb], [1.2]])
+    write_raw(f"{folder}/tran.raw", "Transient Analysis",
+              ["time", "v(pd)", "v(out)", "v(xdut.nb)", "v(xdut.pb)", "i(vdd)"],
+              [time, pd, out, nb, pb, supply])
+    return tau * np.log(1 / 0.02)
