@@ -1,0 +1,12 @@
+* SUPPLIES AND CONTROLS
+.param vtune_nom=0.9
+vdd vdd 0 {vdd}
+vtune vtune 0 {vtune_nom}
+
+* PHOTODIODE MODEL
+* cathode at IIN, anode at VSS: light pulls current out of IIN
+cpd pda 0 0.5p
+rpd pda iin 50
+
+* NEXT-STAGE LOAD
+cload out 0 200f

@@ -1,0 +1,14 @@
+gleam-link noise: input-referred noise current, 10 kHz to 250 MHz
+.include cells/gl_rx.spice
+.include benches/common.spice
+vpd pd 0 0
+ipd pda 0 dc 0 ac 1
+xdut vdd 0 iin out pd vtune gl_rx
+
+* The summary flag keeps each device's spectrum, for the share figures.
+.control
+noise v(out) ipd dec 100 10k 250meg 1
+setplot noise1
+write noise.raw all
+.endc
+.end
