@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the plan followed. The
+reviewers worked concrete cases through the plan at the worst corner and reported only faults they
+could show. Each fault below changed the plan, or is carried as a rule for a part not built yet.
+The latest result of each is kept in the project's review table, Review status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The gyrator's DC impedance is 1/(gm2 (1 + gm1 r_Y)) and M2 carries the whole post-amp
+       current, so the post-amp gain at 1 MHz is 0.05 to 0.1 and Zt falls to 45 to 55 dBOhm.
+     - high
+     - R_Y sets a shelf of at most 2; a sink at VPOST takes half the post-amp current; the gain
+       moves into the TIA (Rf 4 to 5.5 kOhm, A of 8 or more).
+     - ac bench (post_gain, shelf_db); rows zt and noise
+   * - DR2
+     - M1 is saturated only if V_SG of M2 is below V_T of M1, which no corner gives, so the
+       inductance vanishes.
+     - high
+     - M1's gate takes k VPOST from a poly divider (k about 0.6).
+     - wake bench m1_sat_mv; project row m1_saturation, 50 mV or more at every corner
+   * - DR3
+     - Power-down clamps only current-source gates; the post-amp and input devices stay on
+       through their signal nodes, 0.5 to 1 mA at ff.
+     - high
+     - Series pfet above Rs; TOUT, VPOST, Y and OUT pulled to VSS; lvt buffer at L of 0.3 um or
+       more.
+     - pd_current row at ff; planted fault that removes the series switch
+   * - DR4
+     - The start-up injector fights the power-down clamps, and the wake bench would not start
+       from zero current.
+     - high
+     - Start-up gated off by PD.
+     - wake bench bias_start_ns; planted fault that removes the start-up branch
+   * - DR5
+     - VTUNE on a PMOS gate scales the Y current by 1000 at ss and shorts the pin to VDD when
+       clamped in power-down.
+     - high
+     - Y current mirrored from the bias; VTUNE drives only a degenerated nfet gate that trims it;
+       the clamp sits on the internal mirror gate.
+     - wake bench vtune_na; ac at VTUNE low, nominal and high for the datasheet
+   * - DR6
+     - Wake taken against the trace's own end passes a dead bias or a run cut short.
+     - high
+     - Final value from a .op at PD low; fail on a short run, an end outside the band, a dead
+       bias line or a drifting end.
+     - pytest: dead start, cut file with a consistent header, ramp that never settles
+   * - DR7
+     - A VLS filter below the noise band takes about 100 us to settle; a 10 MHz pole lets about
+       55 nA of replica noise in.
+     - medium
+     - A wake pulse that shorts the filter resistor, or one fast pole with the replica's noise
+       under 20 nA.
+     - wake rows at every corner; noise bench ils_share_pct
+   * - DR8
+     - The noise budget left out the buffer's tail and unfiltered bias lines (87 to 175 nA).
+     - high
+     - Bias lines low-passed by poly and a MOS gate; degenerated buffer tail.
+     - noise bench buffer_share_pct; noise row
+   * - DR9
+     - A gyrator zero set by output conductances does not track the TIA's corner; peaking reaches
+       1.56 dB at ff_cold with mismatch.
+     - medium
+     - R_Y dominates r_Y so the zero 1/(R_Y C_Y) tracks the TIA; shelf at most 2.
+     - peaking row with 30 samples; peaking at every corner
+   * - DR10
+     - The sequencer sees PD only through its synchroniser: READY unknown at start, late to fall,
+       short PD pulses lost, COUNT 0 and wrap misbehave.
+     - high
+     - PD resets the synchroniser, counter and READY asynchronously; saturating counter.
+     - sequencer bench cases (not built yet)
+   * - R1
+     - A 40 ns power-down does not re-arm a one-shot wake pulse timed by an RC from PDB, so VLS
+       recovers through a 32 us filter and the next wake takes about 100 us.
+     - high
+     - Any wake pulse has its timing node reset by the clamp that discharges VLS. The present
+       design has no pulse (VLS has one pole near 17 MHz), and a wake after 5, 40 and 150 ns of
+       PD shows no such delay.
+     - project row rewake (PD high for 5, 40 and 150 ns) at every corner
+   * - R2
+     - The replica loop that sets VLS has no stability check, and the VLS filter hides an
+       oscillation that the ac and noise benches cannot see.
+     - high
+     - The replica loop is compensated ahead of any filter resistor and gets a phase-margin or
+       ringing figure at every corner, with the resistor shorted and in circuit.
+     - not built yet: the replica is on the pending list
+   * - R3
+     - With PD low at power-up the sequencer never resets, and a counter that starts above COUNT
+       raises READY before the bias has started.
+     - high
+     - A power-on reset input, combined with PD in the asynchronous reset; an Icarus case that
+       starts with PD low and applies only that reset.
+     - not built yet: the sequencer is on the pending list
+   * - R4
+     - A wake pulse timed by an RC stretches at ss with high passives but shrinks with slow
+       transistors and low passives, freezing VLS before the bias has settled.
+     - high
+     - A wake pulse, if used, ends on a signal that the replica has settled, and the wake bench
+       runs at slow transistors with low passives at 1.62 V and -40 C.
+     - not built yet (no pulse, no replica); that crossing is on the pending list
