@@ -1,4 +1,5 @@
 CONFIG  := signoff/gleam-link.toml
+CORE_CONFIG := signoff/core.toml
 CORNERS := tt ss ss_hot ff ff_cold
 CORNER  ?= tt
 SAMPLES ?= 0
@@ -6,7 +7,7 @@ PYTHON  ?= python3
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim ac noise wake rewake powerup stb test pytest signoff model eye layout draw extract flow seq corner-check
+.PHONY: sim ac noise wake rewake powerup stb test pytest signoff model eye layout draw extract plot flow seq corner-check
 
 # BENCHES
 sim ac noise wake rewake powerup stb: corner-check
@@ -17,7 +18,8 @@ corner-check:
 	  *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 # CHECKS
-test: pytest signoff
+# The drawn core is built first: both configurations simulate its extracted netlist.
+test: pytest draw signoff
 	cat signoff/pending
 
 pytest:
@@ -25,9 +27,9 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # DRAWN CORE
-# layout/core.tcl still draws the first cut's gl_tia and gl_postamp (listed in signoff/pending)
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := gl_tia gl_postamp
@@ -42,10 +44,16 @@ draw:
 layout: draw
 	@status=0; for cell in $(CORE); do PDK_ROOT=$(PDK_ROOT) sh layout/check.sh $$cell || status=1; done; exit $$status
 
+# the sign-off's own extraction, build/extracted/CELL.spice, which the benches simulate
+extract: draw
+	signoff extract $(CORE_CONFIG) $(CORE)
+
+# the layout plot beside the README, from the drawn GDS (KLayout's Python)
+plot: draw
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/plot.py layout/core.png $(CORE:%=build/layout/%.gds)
+
 # NOT BUILT YET
 model eye:
 	@echo "make $@: the Python model and its eye are not built yet (listed in signoff/pending)" >&2; exit 2
-extract:
-	@echo "make $@: the drawn core does not match the current cells yet (listed in signoff/pending)" >&2; exit 2
 flow seq:
 	@echo "make $@: the sequencer gl_seq and its flow are not built yet (listed in signoff/pending)" >&2; exit 2

@@ -16,7 +16,7 @@ op
 write op.raw v(vdd) v(out) v(xdut.nb) v(xdut.pb)
 destroy all
 save v(pd) v(out) v(xdut.nb) v(xdut.pb)
-tran 0.1n 2.5u
+tran 0.5n 2.5u
 write tran.raw v(pd) v(out) v(xdut.nb) v(xdut.pb)
 .endc
 .end

@@ -10,7 +10,7 @@ xdut vdd 0 iin out pd vtune gl_rx
 * run goes on 5 ns more for the sampling phase, which may lag its bit by up to two bits.
 .control
 save v(out)
-tran 20p 740n
+tran 50p 740n
 write sim.raw v(out)
 .endc
 .end

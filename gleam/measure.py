@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from gleam import raw
+from gleam import netlist, raw
 
 
 class MeasureError(ValueError):
@@ -167,7 +167,26 @@ def measure_noise(folder, groups):
     if out_power <= 0:
         raise MeasureError("the output noise is zero")
     figures = {"in_rms_na": in_rms * 1e9}
-    for label, patterns in groups.items():
+    text = None
+    for label, selectors in groups.items():
+        patterns = []
+        for selector in selectors:
+            if "/" not in selector:
+                patterns.append(selector)
+                continue
+            # INSTANCE/NET: the devices on that net, found in the run's own netlist
+            if text is None:
+                text = ""
+                for name in ("run.sp", "cells.spice"):
+                    path = os.path.join(folder, name)
+                    if not os.path.exists(path):
+                        raise MeasureError(f"no {name} in {folder} for the net groups")
+                    with open(path) as handle:
+                        text += handle.read() + "\n"
+            try:
+                patterns += netlist.net_patterns(text, "gl_rx", selector)
+            except netlist.NetlistError as error:
+                raise MeasureError(f"group '{label}': {error}") from error
         power = 0.0
         matched = 0
         for name in spectra.names:
@@ -182,7 +201,7 @@ def measure_noise(folder, groups):
                 power += float(np.trapezoid(spectra.data[name] ** 2, freq))
                 matched += 1
         if matched == 0:
-            raise MeasureError(f"no noise source matches group '{label}' ({', '.join(patterns)})")
+            raise MeasureError(f"no noise source matches group '{label}' ({', '.join(selectors)})")
         figures[f"{label}_share_pct"] = 100 * power / out_power
     return figures
 
@@ -411,7 +430,8 @@ def main(argv=None):
     parser.add_argument("--edge", default="200n", help="wake: when PD falls")
     parser.add_argument("--ramp", default="10u", help="powerup: when the supply ramp ends")
     parser.add_argument("--group", action="append", default=[],
-                        help="noise: LABEL=PATTERN[,PATTERN] for a share figure")
+                        help="noise: LABEL=SELECTOR[,SELECTOR] for a share figure; a selector is a part of a "
+                             "device's name, or INSTANCE/NET: the devices of gl_rx's INSTANCE on NET")
     args = parser.parse_args(argv)
     try:
         if args.bench == "ac":
