@@ -8,7 +8,7 @@ set mp_w 10                  ;# load XMLA..XMLT
 set mp_l 0.5
 set mp_nf 20
 set unit_w 1.41              ;# res_high_po unit of Rf, the pull-down, RLS and RSK
-set rf_l 3.13
+set rf_l 3.13                ;# unit length, the same in all four
 set rf_units 5
 set rpd_units 5
 set rls_units 2
