@@ -20,35 +20,40 @@ set mpd_w 1
 set mpd_l 0.15
 
 # SIZES: gl_postamp
-set msw_w 6                  ;# series switch finger width
+# Every finger is the schematic unit's own W and L; nf is the unit count.
+set msw_w 15                 ;# series switch XMSWA-D
 set msw_l 0.25
-set msw_nf 10
-set rs_w 5.73                ;# RSA and RSB
+set msw_nf 4
+set rs_w 5.73                ;# RSA and RSB, in parallel
 set rs_l 4.15
 set rs_units 2
-set mpost_w 6                ;# post-amplifier finger width
+set mpost_w 22.5             ;# post-amplifier XMPIA-D
 set mpost_l 0.18
-set mpost_nf 15
-set msink_w 2
+set mpost_nf 4
+set msink_w 4                ;# XMSINKA-D
 set msink_l 0.5
-set msink_nf 8
-set rd_l 2.4                 ;# divider and R_Y unit length, width unit_w
+set msink_nf 4
+set rd_w 1.41                ;# divider and R_Y unit
+set rd_l 2.4
 set rd_units 5
 set rd_tap 2                 ;# units from VPOST to G1
 set ry_units 4
-set m1_w 3.5
+set m1_w 3.5                 ;# XM1A-D
 set m1_l 0.15
 set m1_nf 4
-set m2_w 4
+set m2_w 2                   ;# XM2A-D, in their own well
 set m2_l 0.15
-set m2_nf 2
-set mcy_w 3
+set m2_nf 4
+set md2_w 16                 ;# XMD2A-D, diodes
+set md2_l 0.5
+set md2_nf 4
+set mcy_w 3                  ;# XMCY w=6 nf=2: w is the total, as LVS reads it
 set mcy_l 1.6
 set mcy_nf 2
-set miy_w 4
+set miy_w 10                 ;# XMIYA-D
 set miy_l 0.5
-set miy_nf 10
-set mpg_w 4
+set miy_nf 4
+set mpg_w 4                  ;# XMPG w=16 nf=4: w is the total
 set mpg_l 0.5
 set mpg_nf 4
 set mref_w 2
@@ -465,338 +470,339 @@ gds write $out/gl_tia.gds
 puts "gl_tia: [format %.2f $width] x [format %.2f $height] um"
 
 # GL_POSTAMP
+# The p devices hang in one row under VDD (M2 in its own well on VPOST). Below: the sink under
+# the switch, the degeneration, M1 and the pull-downs under C_Y, the diodes and the reference on
+# the right, the divider and R_Y array along VSS. m2 runs across, m3 up and down.
+proc p_ring {w} { return [expr {$w / 2.0 + 0.83}] }
+proc n_ring {w} { return [expr {$w / 2.0 + 0.785}] }
+proc r_ring {l} { return [expr {($l - 0.16) / 2.0 + 2.725}] }
+proc r_edge {w nx} { return [expr {($nx * ($w + 0.48) - 0.48) / 2.0 + 0.565}] }
+
+# a p device of the top row, its ring top on y_top, gap to the previous ring
+proc top {name w l nf gap} {
+    global x_next y_top
+    set edge [mos_edge $l $nf]
+    set x [on_grid [expr {$x_next + $gap + $edge}]]
+    mos $name pfet_01v8 $x [expr {$y_top - [p_ring $w]}] $w $l $nf
+    set x_next [expr {$x + $edge}]
+}
+
+proc vdd_stub {x y} {
+    global y_vdd
+    wire m2 0.4 $x $y $x $y_vdd
+}
+
+proc vss_drop {from x y} {
+    up $from $x $y
+    spine $x 0.4 $y
+    up m2 $x 0.4
+}
+
 load gl_postamp -force
 box values 0 0 0 0
-set gap 0.8
-set edge_sw [mos_edge $switch_l 1]
-
-# COLUMNS
-# gyrator: Y runs up one column through R_Y, M1, M2, C_Y and the mirror output
-set rs_edge [expr {($rs_units * ($rs_w + 0.48) - 0.48) / 2.0 + 0.565}]
-set x_rs [on_grid [expr {0.6 + $rs_edge}]]
-set rd_nx [expr {$rd_units + $ry_units + 3}]
-set rd_pitch [expr {$unit_w + 0.48}]
-set rd_edge [expr {($rd_nx * $rd_pitch - 0.48) / 2.0 + 0.565}]
-set k_ry [expr {$rd_units + 2}]              ;# RY1
-set x_y_min [expr {$x_rs + $rs_edge + 0.085 + 1.0 + 0.265 + [mos_edge $mcy_l $mcy_nf] - 1.2}]
-set x_rd [on_grid [expr {max(0.6 + $rd_edge, $x_y_min - ($k_ry - ($rd_nx - 1) / 2.0) * $rd_pitch)}]]
-set x_y [expr {$x_rd + ($k_ry - ($rd_nx - 1) / 2.0) * $rd_pitch}]
-set x_mcy [expr {$x_y + 1.2}]
-set x_m1 [on_grid [expr {$x_y - (3 - $m1_nf / 2.0) * [get_pitch $m1_l $m1_nf]}]]
-set x_mpdy [on_grid [expr {$x_m1 - [mos_edge $m1_l $m1_nf] - $gap - $edge_sw}]]
-set x_mpdv [on_grid [expr {$x_mpdy - 2 * $edge_sw - $gap}]]
-set x_sink [on_grid [expr {min(0.6 + [mos_edge $msink_l $msink_nf], $x_mpdv - $edge_sw - $gap - [mos_edge $msink_l $msink_nf])}]]
-set x_vss_m2 [expr {$x_m1 + [mos_edge $m1_l $m1_nf] - 0.2}]
-
-# left: VPOST rises from RD1, the degeneration sits above the post-amplifier, the switch on top
-set x_vp [expr {$x_rd + (1 - ($rd_nx - 1) / 2.0) * $rd_pitch}]
-set x_vdd1 $x_vp
-set x_tout [expr {$x_vp + 0.8}]
-set x_s [expr {$x_vp + 1.6}]
-set x_pd [expr {$x_vp + 2.4}]
-set x_sw [expr {$x_rs - ($rs_units - 1) / 2.0 * ($rs_w + 0.48)}]
-set p_msw [get_pitch $msw_l $msw_nf]
-set x_msw [on_grid [expr {$x_pd + 0.1 - ($msw_nf - 1) / 2.0 * $p_msw + $p_msw}]]
-set x_mpost [on_grid [expr {0.6 + [mos_edge $mpost_l $mpost_nf] + 0.265}]]
-set x_miy [on_grid [expr {max($x_msw + [mos_edge $msw_l $msw_nf] + 0.53 + [mos_edge $miy_l $miy_nf], $x_y - 1.0)}]]
-
-# reference: PG runs up one column from MREF and MTUNE to the mirror gates
-set x_mpg [on_grid [expr {max($x_miy + [mos_edge $miy_l $miy_nf] + 0.53 + [mos_edge $mpg_l $mpg_nf], \
-    $x_m1 + [mos_edge $m1_l $m1_nf] + $gap + [mos_edge $mref_l 1] + 2.1)}]]
-set x_pg [expr {$x_mpg - 0.5}]
-set x_vdd4 [expr {$x_mpg + 1.0}]
-set x_mref [expr {$x_pg - 1.6}]
-set x_mtune [expr {$x_pg + 1.6}]
-set x_mclp [on_grid [expr {max($x_mpg + [mos_edge $mpg_l $mpg_nf] + 0.53 + $edge_sw, $x_mtune + [mos_edge $mtune_l 1] + 0.6 + $edge_sw)}]]
-set x_mtsw $x_mclp
-set x_pdb [expr {$x_mtsw - 0.5}]
-set x_vss_tsw [expr {$x_mtsw - 1.2}]
-set x_vdd_clp [expr {$x_mclp + 0.8}]
-set x_rt [on_grid [expr {$x_mclp + $edge_sw + 0.6 + $rt_w / 2.0 + 0.565}]]
-set width [on_grid [expr {$x_rt + $rt_w / 2.0 + 0.565 + 0.6}]]
+set well 0.265               ;# n-well past a p device's ring
+set sub 0.785                ;# substrate ring to an n-well edge
+set apart 0.8                ;# substrate ring to substrate ring
+set abut 0.53                ;# p rings in one well
+set wells 1.8                ;# p rings in wells 1.27 apart
 
 # ROWS
-set rd_ring [expr {($rd_l - 0.16) / 2.0 + 2.725}]
-set y_rd [on_grid [expr {1.3 + $rd_ring}]]
-set y_nb [expr {$y_rd + $rd_ring + 0.085 + 0.45}]
-set y_g1 [expr {$y_nb + 0.65}]
-set y_n [on_grid [expr {$y_rd + $rd_ring + 0.085 + 1.6 + 3.8}]]
-set y_d [expr {$y_n + [bus_dy $msink_w top]}]          ;# drain buses of row N
-set y_pgd [expr {$y_n + [bus_dy $mtune_w top]}]
-set y_t [expr {$y_n + [bus_dy $mtune_w bottom]}]
-set y_tb [expr {$y_t + 1.2}]
-set y_ch1 [on_grid [expr {$y_n + $mtune_w / 2.0 + 0.785 + 0.085 + 0.6}]]
-set mpost_ring [expr {$mpost_w / 2.0 + 0.83}]
-set y_p1 [on_grid [expr {$y_ch1 + 0.6 + $mpost_ring + 0.265}]]
-set y_vpost [expr {$y_p1 + [bus_dy $mpost_w top]}]
-set y_m2 [expr {$y_vpost - [bus_dy $m2_w top]}]
-set rs_ring [expr {($rs_l - 0.16) / 2.0 + 2.725}]
-set y_rs [on_grid [expr {$y_p1 + $mpost_ring + 0.265 + 0.7 + $rs_ring + 0.085}]]
-set y_mcy [on_grid [expr {max($y_rs, $y_m2 + $m2_w / 2.0 + 0.83 + 0.265 + 1.3 + $mcy_w / 2.0 + 1.095)}]]
-set msw_ring [expr {$msw_w / 2.0 + 0.83}]
-set y_p3 [on_grid [expr {max($y_rs + $rs_ring + 0.085, $y_mcy + $mcy_w / 2.0 + 1.095) + 0.6 + $msw_ring + 0.265}]]
-set y_mclp [expr {$y_p3 + [bus_dy $mpg_w top] - [bus_dy $switch_w top]}]
-set y_vdd [on_grid [expr {$y_p3 + $msw_ring + 0.265 + 0.8}]]
+set y_rd [on_grid [expr {1.3 + [r_ring $rd_l]}]]
+set y_rd_top [expr {$y_rd + [r_ring $rd_l]}]
+set y_sink [on_grid [expr {$y_rd_top + $apart + [n_ring $msink_w]}]]
+set y_rs [expr {$y_sink + ($rs_l - 0.16) / 2.0 + 1.08}]   ;# S pad level with the sink's middle
+set y_top [on_grid [expr {$y_rd_top + $sub + $well + 2 * [p_ring $mpost_w]}]]
+set y_vdd [expr {$y_top + 1.065}]
 set height [expr {$y_vdd + 0.4}]
-set rt_ring [expr {($rt_l - 0.16) / 2.0 + 2.725}]
 
-# DEVICES
-res rd $x_rd $y_rd $unit_w $rd_l $rd_nx
-mos msink nfet_01v8 $x_sink $y_n $msink_w $msink_l $msink_nf
-mos mpdv nfet_01v8 $x_mpdv [expr {$y_d - [bus_dy $switch_w top]}] $switch_w $switch_l 1
-mos mpdy nfet_01v8 $x_mpdy [expr {$y_d - [bus_dy $switch_w top]}] $switch_w $switch_l 1
-mos m1 nfet_01v8 $x_m1 [expr {$y_d - [bus_dy $m1_w top]}] $m1_w $m1_l $m1_nf
-mos mref nfet_01v8 $x_mref [expr {$y_pgd - [bus_dy $mref_w top]}] $mref_w $mref_l 1
-mos mtune nfet_01v8_lvt $x_mtune $y_n $mtune_w $mtune_l 1
-mos mtsw nfet_01v8 $x_mtsw [expr {$y_tb - [bus_dy $switch_w top]}] $switch_w $switch_l 1
-mos mpost pfet_01v8 $x_mpost $y_p1 $mpost_w $mpost_l $mpost_nf
-mos m2 pfet_01v8 $x_y $y_m2 $m2_w $m2_l $m2_nf
-res rs $x_rs $y_rs $rs_w $rs_l $rs_units
-mos mcy pfet_01v8 $x_mcy $y_mcy $mcy_w $mcy_l $mcy_nf
-mos msw pfet_01v8 $x_msw $y_p3 $msw_w $msw_l $msw_nf
-mos miy pfet_01v8 $x_miy $y_p3 $miy_w $miy_l $miy_nf
-mos mpg pfet_01v8 $x_mpg $y_p3 $mpg_w $mpg_l $mpg_nf
-mos mclp pfet_01v8 $x_mclp $y_mclp $switch_w $switch_l 1
-res rt $x_rt [on_grid [expr {1.3 + $rt_ring}]] $rt_w $rt_l 1
+# TOP ROW: TOUT enters at the left edge, straight onto the post-amplifier's gates
+set x_next [expr {0.6 + $well}]
+top mpi $mpost_w $mpost_l $mpost_nf 0
+top msw $msw_w $msw_l $msw_nf $abut
+top mcy $mcy_w $mcy_l $mcy_nf $abut
+top m2 $m2_w $m2_l $m2_nf $wells
+top miy $miy_w $miy_l $miy_nf $wells
+top mpg $mpg_w $mpg_l $mpg_nf $abut
+top mclp $switch_w $switch_l 1 $abut
 
-need {abs($x_vp - $x_sink) < ($msink_nf / 2 - 1) * [get msink pitch]} "VPOST misses the sink's drains"
-need {abs($x_vp - $x_mpost) < ($mpost_nf / 2.0 - 1) * [get mpost pitch]} "VPOST misses the post-amplifier's drains"
-need {abs($x_y - $x_miy) < ($miy_nf / 2 - 1) * [get miy pitch]} "Y misses the mirror's drains"
-need {abs($x_tout - $x_mpost) < ($mpost_nf - 1) / 2.0 * [get mpost pitch] - 0.2} "TOUT misses the post-amplifier's gates"
-need {abs($x_s - $x_mpost) < $mpost_nf / 2.0 * [get mpost pitch]} "S misses the post-amplifier's sources"
-need {abs($x_s - $x_rs) < ($rs_units - 1) / 2.0 * ($rs_w + 0.48) + $rs_w / 2.0 - 0.3} "S misses the degeneration"
-need {abs($x_sw - $x_msw) < ($msw_nf / 2 - 1) * $p_msw} "SW misses the switch's drains"
-need {$x_sw < $x_vp - 0.7} "SW and VDD spines too close"
-need {$x_pd < [finger msw [expr {$msw_nf - 2}]] && $x_pd > [finger msw 1]} "PD misses the switch's gates"
+# LOWER DEVICES
+mos msink nfet_01v8 [on_grid [expr {[ring_x mpi right] + $well + $sub + [mos_edge $msink_l $msink_nf]}]] \
+    $y_sink $msink_w $msink_l $msink_nf
+res rs [on_grid [expr {[ring_x msink right] + $apart + [r_edge $rs_w $rs_units]}]] $y_rs $rs_w $rs_l $rs_units
+# Y runs in one m3 column from R_Y's first unit up through M1 to C_Y, M2 and the mirror's drains
+set rd_nx [expr {$rd_units + $ry_units + 3}]
+set k_ry [expr {$rd_units + 2}]
+set k_off [expr {($k_ry - ($rd_nx - 1) / 2.0) * ($rd_w + 0.48)}]
+set x_y [on_grid [expr {max([ring_x m2 left] + 0.36, 0.6 + $well + [r_edge $rd_w $rd_nx] + $k_off)}]]
+res rd [expr {$x_y - $k_off}] $y_rd $rd_w $rd_l $rd_nx
+set x_m1 [expr {$x_y - 0.4}]
+mos m1 nfet_01v8 $x_m1 [on_grid [expr {[ring_y rs top] + $apart + [n_ring $m1_w]}]] $m1_w $m1_l $m1_nf
+set y_ybus [expr {[get m1 y] + [bus_dy $m1_w bottom]}]
+set x_vss_q [unit rd $rd_units]     ;# VSS column of the pull-downs, through RD5's end
+mos mpdy nfet_01v8 [expr {$x_vss_q + [half_pitch $switch_l 1]}] [expr {$y_ybus - [bus_dy $switch_w top]}] \
+    $switch_w $switch_l 1
+mos mpdv nfet_01v8 [get mpdy x] [expr {[get mpdy y] + 2 * [n_ring $switch_w] + $apart}] $switch_w $switch_l 1
+mos md2 nfet_01v8 [on_grid [expr {max([ring_x miy right] + $well + $sub, [ring_x rd right] + $apart) + \
+    [mos_edge $md2_l $md2_nf]}]] [expr {[ring_y mpg bottom] - $well - $sub - [n_ring $md2_w]}] $md2_w $md2_l $md2_nf
+mos mref nfet_01v8 [expr {[ring_x rd right] + $apart + [mos_edge $mref_l 1]}] [expr {1.3 + [n_ring $mref_w]}] \
+    $mref_w $mref_l 1
+mos mtune nfet_01v8_lvt [expr {[ring_x mref right] + $apart + [mos_edge $mtune_l 1]}] \
+    [expr {1.3 + [n_ring $mtune_w]}] $mtune_w $mtune_l 1
+set x_pdb [expr {[get mclp x] + 0.38}]
+set x_rt [on_grid [expr {max($x_pdb + 0.7, max([ring_x mtune right], [ring_x md2 right]) + $apart + $rt_w / 2.0 + 0.565)}]]
+res rt $x_rt [expr {1.3 + [r_ring $rt_l]}] $rt_w $rt_l 1
+mos mtsw nfet_01v8 [expr {$x_rt + [half_pitch $switch_l 1]}] \
+    [expr {[ring_y rt top] + $apart + [n_ring $switch_w]}] $switch_w $switch_l 1
+set width [on_grid [expr {[ring_x mtsw right] + 0.6}]]
+set x_pg [expr {([ring_x mref right] + [ring_x mtune left]) / 2.0}]
 
-# one well for the VDD devices of the top row
-rect nwell [expr {[ring_x msw left] - 0.265}] [expr {$y_p3 - $miy_w / 2.0 - 1.095}] \
-    [expr {[ring_x mclp right] + 0.265}] [expr {$y_p3 + $miy_w / 2.0 + 1.095}]
+need {[ring_y rs bottom] >= $y_rd_top + $apart} "the degeneration sits on the array"
+need {[ring_y msw bottom] - $well >= [ring_y msink top] + $sub} "the sink reaches the switch's well"
+need {[ring_y miy bottom] - $well >= [ring_y rs top] + $sub} "the degeneration reaches the mirror's well"
+need {[ring_x mpdy left] >= [ring_x msw right] + $well + $sub} "the pull-downs reach the switch's well"
+need {[ring_x mpdy right] + $apart <= [ring_x m1 left]} "the pull-downs touch M1"
+need {[ring_y mpdy bottom] >= [ring_y rs top] + $apart} "the pull-downs sit on the degeneration"
+need {[ring_y mpdv top] + $sub <= [ring_y mcy bottom] - $well} "the pull-downs reach C_Y's well"
+need {[ring_y m1 top] + $sub <= [ring_y mcy bottom] - $well} "M1 reaches C_Y's well"
+need {$x_y < [column m2 1] - 0.45} "Y and D2 columns too close"
+need {[ring_y md2 bottom] >= [ring_y mtune top] + $apart} "the diodes sit on the trim device"
+need {[ring_x mtsw left] >= [ring_x md2 right] + $apart} "the trim switch touches the diodes"
+need {[ring_y mtsw top] + $sub <= [ring_y mclp bottom] - $well} "the trim switch reaches the clamp's well"
+need {$x_pg > [column mpg 1] && $x_pg < [column mpg 3]} "PG misses the reference diode's drains"
+need {abs($x_pg - [column md2 3]) >= 0.7 && abs($x_pg - [column md2 0] - 0.3) >= 0.7} "PG too close to the diodes' columns"
+need {$rd_tap % 2 == 0} "the divider tap must sit on the array's top pads"
+
+# one n-well a VDD device, joined where neighbours abut; M2's own well is the generator's
+foreach name {mpi msw mcy miy mpg mclp} {
+    rect nwell [expr {[ring_x $name left] - $well}] [expr {[ring_y $name bottom] - $well}] \
+        [expr {[ring_x $name right] + $well}] [expr {$y_top + $well}]
+}
 
 # SUPPLY RAILS
 wire m2 0.8 0 0.4 $width 0.4
 wire m2 0.8 0 $y_vdd $width $y_vdd
 
-# DIVIDER AND R_Y
-dummy rd 0
-dummy rd [expr {$rd_units + 1}]
-dummy rd [expr {$rd_nx - 1}]
-series rd 1 $rd_units
-series rd $k_ry [expr {$k_ry + $ry_units - 1}] bottom
-foreach x [list [unit rd $rd_units] [unit rd [expr {$k_ry + $ry_units - 1}]]] {
-    up m1 $x [pad_y rd bottom]
-    spine $x 0.4 [pad_y rd bottom]
-    up m2 $x 0.4
+# POST-AMPLIFIER, S, VPOST, TOUT
+set y_s [bus mpi [range 0 $mpost_nf 2] bottom]
+set y_vp [bus mpi [range 1 $mpost_nf 2] top]
+set x_tout [expr {[ring_x mpi left] + 0.33}]
+set x_vp [expr {$x_tout + 0.7}]
+set x_s [expr {$x_vp + 0.7}]
+gate mpi 0 [expr {$mpost_nf - 1}] {top bottom} $x_tout
+spine $x_tout [gate_y mpi bottom] [gate_y mpi top]
+up m1 $x_tout [gate_y mpi bottom]
+up m1 $x_tout [gate_y mpi top]
+wire m2 0.4 0.3 [get mpi y] $x_tout [get mpi y]
+up m2 $x_tout [get mpi y]
+wire m2 0.4 [column mpi 1] $y_vp [expr {$width - 0.3}] $y_vp
+spine $x_vp [pad_y rd top] $y_vp
+up m2 $x_vp $y_vp
+up li [column mpi $mpost_nf] $y_top m2
+vdd_stub [column mpi $mpost_nf] $y_top
+set x_rsv [expr {[unit rs 0] - $rs_w / 2.0 + 0.2}]
+spine $x_s [pad_y rs bottom] $y_s
+up m2 $x_s $y_s
+up m2 $x_s [pad_y rs bottom]
+wire m2 0.4 $x_s [pad_y rs bottom] $x_rsv [pad_y rs bottom]
+m1_to_m2 $x_rsv [pad_y rs bottom]
+foreach side {top bottom} {
+    wire m1 0.5 [unit rs 0] [pad_y rs $side] [unit rs [expr {$rs_units - 1}]] [pad_y rs $side]
 }
 
-# G1 from the divider tap to M1, on m1 below row N
-set x_tap [expr {([unit rd $rd_tap] + [unit rd [expr {$rd_tap + 1}]]) / 2.0}]
-set tap_side [expr {$rd_tap % 2 ? "bottom" : "top"}]
-set x_g1 [expr {[ring_x m1 left] + 0.5}]
-wire m1 0.23 $x_tap [pad_y rd $tap_side] $x_tap $y_g1
-wire m1 0.23 $x_tap $y_g1 $x_g1 $y_g1
-wire m1 0.23 $x_g1 $y_g1 $x_g1 [gate_y m1 bottom]
-gate m1 0 [expr {$m1_nf - 1}] {top bottom} $x_g1
-spine $x_g1 [gate_y m1 bottom] [gate_y m1 top]
-up m1 $x_g1 [gate_y m1 bottom]
-up m1 $x_g1 [gate_y m1 top]
-
-# SINK, PULL-DOWNS, M1
-bus msink [range 0 $msink_nf 2] bottom
-bus msink [range 1 $msink_nf 2] top
-gate msink 0 [expr {$msink_nf - 1}]
-wire m2 0.4 [column msink 1] $y_d [column mpdv 0] $y_d
-set y_pds [expr {[get mpdv y] + [bus_dy $switch_w bottom]}]
-foreach name {mpdv mpdy} drain {0 1} source {1 0} {
-    bus $name $drain top
-    bus $name $source bottom
-}
-gate mpdv 0 0 {top bottom} [expr {[column mpdv 0] - 0.23}]
-gate mpdy 0 0
-wire m2 0.4 [column mpdv 1] $y_pds [column mpdy 0] $y_pds
-up li [ring_x mpdv right] $y_pds m2
-up li [ring_x mpdy left] $y_pds m2
-wire m1 0.23 $x_mpdv [gate_y mpdv bottom] $x_mpdy [gate_y mpdy bottom]
-bus m1 [range 0 $m1_nf 2] bottom
-bus m1 [range 1 $m1_nf 2] top
-wire m2 0.4 [column mpdy 1] $y_d [column m1 1] $y_d
-
-# REFERENCE AND TRIM
-bus mref 0 bottom
-bus mref 1 top
-bus mtune 0 top
-bus mtune 1 bottom
-gate mref 0 0
-gate mtune 0 0
-wire m2 0.4 [column mref 1] $y_pgd [column mtune 0] $y_pgd
-bus mtsw 0 bottom
-bus mtsw 1 top
-gate mtsw 0 0 {top bottom} $x_pdb
-set y_tsw [expr {[get mtsw y] + [bus_dy $switch_w bottom]}]
-wire m2 0.4 [ring_x mtune right] $y_tsw [column mtsw 0] $y_tsw
-up li [ring_x mtune right] $y_tsw m2
-up li [ring_x mtsw left] $y_tsw m2
-wire m2 0.4 [column mtune 1] $y_t $x_rt $y_t
-wire m2 0.4 [column mtsw 1] $y_tb $x_rt $y_tb
-spine $x_rt [pad_y rt bottom] $y_t
-up m1 $x_rt [pad_y rt bottom]
-up m2 $x_rt $y_t
-spine $x_rt $y_tb [pad_y rt top]
-up m1 $x_rt [pad_y rt top]
-up m2 $x_rt $y_tb
-
-# POST-AMPLIFIER AND M2
-bus mpost [range 0 $mpost_nf 2] bottom
-bus mpost [range 1 $mpost_nf 2] top
-gate mpost 0 [expr {$mpost_nf - 1}]
-bus m2 [range 0 $m2_nf 2] top
-bus m2 [range 1 $m2_nf 2] bottom
-gate m2 0 [expr {$m2_nf - 1}] {top bottom} $x_y
-wire m2 0.4 [column mpost $mpost_nf] $y_vpost [expr {$width - 0.3}] $y_vpost
-up li [ring_x m2 right] $y_vpost m2
-set y_m2s [expr {$y_m2 + [bus_dy $m2_w bottom]}]
-set y_m1s [expr {[get m1 y] + [bus_dy $m1_w bottom]}]
-wire m2 0.4 [column m2 1] $y_m2s $x_vss_m2 $y_m2s
-wire m2 0.4 [column m1 $m1_nf] $y_m1s $x_vss_m2 $y_m1s
-
-# DEGENERATION, C_Y
-wire m1 0.5 [unit rs 0] [pad_y rs top] [unit rs [expr {$rs_units - 1}]] [pad_y rs top]
-wire m1 0.5 [unit rs 0] [pad_y rs bottom] [unit rs [expr {$rs_units - 1}]] [pad_y rs bottom]
-bus mcy [range 0 $mcy_nf] top
-gate mcy 0 [expr {$mcy_nf - 1}]
-
-# SWITCH, MIRROR, CLAMP
-bus msw [range 0 $msw_nf 2] bottom
-bus msw [range 1 $msw_nf 2] top
+# SWITCH, SW, PD
+set y_sw [bus msw [range 1 $msw_nf 2] bottom]
+set y_mswv [bus msw [range 0 $msw_nf 2] top]
+wire m2 0.4 [column msw [expr {$msw_nf - 1}]] $y_sw $x_rsv $y_sw
+spine $x_rsv [pad_y rs top] $y_sw
+up m1 $x_rsv [pad_y rs top]
+up m2 $x_rsv $y_sw
+up li [column msw 0] $y_top m2
+wire m2 0.4 [column msw 0] $y_mswv [column msw 0] $y_vdd
+set x_pd [get msw x]
 gate msw 0 [expr {$msw_nf - 1}]
-bus miy [range 0 $miy_nf 2] bottom
-bus miy [range 1 $miy_nf 2] top
-bus mpg [range 0 $mpg_nf 2] bottom
-bus mpg [range 1 $mpg_nf 2] top
-gate miy 0 [expr {$miy_nf - 1}]
-gate mpg 0 [expr {$mpg_nf - 1}]
-rect m1 [finger miy 0] [expr {[gate_y miy top] - 0.115}] [finger mpg [expr {$mpg_nf - 1}]] [expr {[gate_y miy top] + 0.115}]
-set y_clp [expr {$y_mclp + [bus_dy $switch_w bottom]}]
-bus mclp 0 top
-bus mclp 1 bottom
-gate mclp 0 0 {top bottom} $x_pdb
-wire m2 0.4 [column mpg [expr {$mpg_nf - 1}]] [expr {$y_p3 + [bus_dy $mpg_w top]}] [column mclp 0] [expr {$y_p3 + [bus_dy $mpg_w top]}]
-wire m2 0.4 [column mclp 1] $y_clp $x_vdd_clp $y_clp
-set y_miys [expr {$y_p3 + [bus_dy $miy_w bottom]}]
-
-# SPINES
-# VPOST
-spine $x_vp [pad_y rd top] $y_vpost
-up m1 $x_vp [pad_y rd top]
-up m2 $x_vp $y_d
-up m2 $x_vp $y_vpost
-
-# S and SW
-spine $x_s [expr {$y_p1 + [bus_dy $mpost_w bottom]}] [pad_y rs bottom]
-up m2 $x_s [expr {$y_p1 + [bus_dy $mpost_w bottom]}]
-up m1 $x_s [pad_y rs bottom]
-spine $x_sw [pad_y rs top] [expr {$y_p3 + [bus_dy $msw_w top]}]
-up m1 $x_sw [pad_y rs top]
-up m2 $x_sw [expr {$y_p3 + [bus_dy $msw_w top]}]
-
-# Y
-spine $x_y [pad_y rd bottom] [expr {$y_p3 + [bus_dy $miy_w top]}]
-up m1 $x_y [pad_y rd bottom]
-up m2 $x_y $y_d
-up m1 $x_y [gate_y m2 bottom]
-up m1 $x_y [gate_y m2 top]
-up m1 $x_y [gate_y mcy bottom]
-up m2 $x_y [expr {$y_p3 + [bus_dy $miy_w top]}]
-
-# PG
-spine $x_pg $y_pgd [gate_y miy top]
-up m2 $x_pg $y_pgd
-up m2 $x_pg [expr {$y_p3 + [bus_dy $mpg_w top]}]
-up m1 $x_pg [gate_y miy top]
-
-# VDD
-spine $x_vdd1 [ring_y mpost top] $y_vdd
-up li $x_vdd1 [ring_y mpost top]
-up m2 $x_vdd1 [expr {$y_p3 + [bus_dy $msw_w bottom]}]
-up li $x_vdd1 [ring_y msw top]
-spine $x_mcy [expr {$y_mcy + [bus_dy $mcy_w top]}] $y_vdd
-up m2 $x_mcy [expr {$y_mcy + [bus_dy $mcy_w top]}]
-up li $x_mcy [ring_y mcy top]
-up m2 $x_mcy $y_miys
-up li $x_mcy [ring_y miy top]
-spine $x_vdd4 [expr {$y_p3 + [bus_dy $mpg_w bottom]}] $y_vdd
-up m2 $x_vdd4 [expr {$y_p3 + [bus_dy $mpg_w bottom]}]
-up li $x_vdd4 [ring_y mpg top]
-spine $x_vdd_clp $y_clp $y_vdd
-up m2 $x_vdd_clp $y_clp
-up li $x_vdd_clp [ring_y mclp top]
-foreach x [list $x_vdd1 $x_mcy $x_vdd4 $x_vdd_clp] {
-    up m2 $x $y_vdd
-}
-
-# VSS
-set x_vss_sink [column msink $msink_nf]
-set x_vss_pd [expr {($x_mpdv + $x_mpdy) / 2.0}]
-set x_vss_ref [expr {$x_mref - 0.8}]
-set y_refs [expr {[get mref y] + [bus_dy $mref_w bottom]}]
-wire m2 0.4 $x_vss_ref $y_refs [column mref 0] $y_refs
-foreach {x y} [list $x_vss_sink [expr {$y_n + [bus_dy $msink_w bottom]}] $x_vss_pd $y_pds \
-        $x_vss_m2 $y_m2s $x_vss_ref $y_refs $x_vss_tsw $y_tsw] {
-    spine $x 0.4 $y
-    up m2 $x $y
-    up m2 $x 0.4
-}
-up li $x_vss_sink [ring_y msink bottom]
-up li $x_vss_sink [ring_y rd bottom]
-up m2 $x_vss_m2 $y_m1s
-up li $x_vss_m2 [ring_y m1 bottom]
-up li $x_vss_ref [ring_y mref bottom]
-spine $x_rt 0.4 [ring_y rt bottom]
-up li $x_rt [ring_y rt bottom]
-up m2 $x_rt 0.4
-
-# TOUT and PD, on m2 above row N
-set x_pdn [expr {[column mpdv 0] - 0.23}]
-wire m2 0.4 0.3 $y_ch1 $x_tout $y_ch1
-spine $x_tout $y_ch1 [gate_y mpost top]
-up m2 $x_tout $y_ch1
-up m1 $x_tout [gate_y mpost bottom]
-up m1 $x_tout [gate_y mpost top]
-wire m2 0.4 $x_pd $y_ch1 $x_pdn $y_ch1
-spine $x_pd $y_ch1 [expr {$height - 0.35}]
-up m2 $x_pd $y_ch1
+spine $x_pd [gate_y msw bottom] [expr {$height - 0.35}]
 up m1 $x_pd [gate_y msw bottom]
 up m1 $x_pd [gate_y msw top]
-spine $x_pdn [gate_y mpdv bottom] $y_ch1
-up m1 $x_pdn [gate_y mpdv bottom]
-up m2 $x_pdn $y_ch1
+set y_pdl [expr {[ring_y rs top] + 0.23}]
+set x_pdq [expr {[column mpdv 1] + 0.49}]
+up m2 $x_pd $y_pdl
+wire m2 0.4 $x_pd $y_pdl $x_pdq $y_pdl
+spine $x_pdq $y_pdl [gate_y mpdv bottom]
+up m2 $x_pdq $y_pdl
+foreach name {mpdy mpdv} {
+    bus $name 0 bottom
+    bus $name 1 top
+    gate $name 0 0 {top bottom} $x_pdq
+    up m1 $x_pdq [gate_y $name bottom]
+    up li $x_vss_q [ring_y $name bottom]
+    up m2 $x_vss_q [expr {[get $name y] + [bus_dy $switch_w bottom]}]
+}
+wire m2 0.4 [column mpdy 1] $y_ybus [column m1 1] $y_ybus
+wire m2 0.4 [column mpdv 1] [expr {[get mpdv y] + [bus_dy $switch_w top]}] [column mpdv 1] $y_vp
+spine $x_vss_q 0.4 [expr {[get mpdv y] + [bus_dy $switch_w bottom]}]
+up m2 $x_vss_q 0.4
 
-# NB, on m2 below row N
-set x_nb [expr {[column msink 0] + 1.0}]
-wire m2 0.4 $x_nb $y_nb $x_mref $y_nb
+# SINK, NB
+set y_sinkd [bus msink [range 1 $msink_nf 2] top]
+set y_sinks [bus msink [range 0 $msink_nf 2] bottom]
+wire m2 0.4 $x_vp $y_sinkd [column msink 1] $y_sinkd
+up m2 $x_vp $y_sinkd
+set x_vss_sink [expr {[column msink 0] + 0.15}]
+vss_drop m2 $x_vss_sink $y_sinks
+up li $x_vss_sink [ring_y msink bottom]
+set x_nb [expr {[column msink $msink_nf] - 0.4}]
+gate msink 0 [expr {$msink_nf - 1}] bottom
 spine $x_nb 0.35 [gate_y msink bottom]
 up m1 $x_nb [gate_y msink bottom]
-up m2 $x_nb $y_nb
-spine $x_mref $y_nb [gate_y mref bottom]
-up m2 $x_mref $y_nb
-up m1 $x_mref [gate_y mref bottom]
+up m2 $x_nb $y_rd
+set x_nbr [expr {[get mref x] - 0.15}]
+wire m2 0.4 $x_nb $y_rd $x_nbr $y_rd
+gate mref 0 0 top
+up m1 $x_nbr [gate_y mref top] m2
+wire m2 0.4 $x_nbr [gate_y mref top] $x_nbr $y_rd
 
-# VTUNE, PDB
-spine $x_mtune 0.35 [gate_y mtune bottom]
-up m1 $x_mtune [gate_y mtune bottom]
-spine $x_pdb 0.35 [gate_y mclp bottom]
-up m1 $x_pdb [gate_y mtsw top]
+# DIVIDER AND R_Y: VPOST enters RD1, G1 leaves after rd_tap units, R_Y from Y to VSS
+foreach k [list 0 [expr {$rd_units + 1}] [expr {$rd_nx - 1}]] { dummy rd $k }
+set rd_end [series rd 1 $rd_units]
+set ry_end [series rd $k_ry [expr {$k_ry + $ry_units - 1}]]
+m1_to_m2 [unit rd 1] [pad_y rd top]
+wire m2 0.4 $x_vp [pad_y rd top] [unit rd 1] [pad_y rd top]
+up m2 $x_vp [pad_y rd top]
+up m1 $x_vss_q [pad_y rd $rd_end]
+up li $x_vss_q [ring_y rd bottom]
+up li $x_vss_q [ring_y rs bottom]
+vss_drop m1 [unit rd [expr {$k_ry + $ry_units - 1}]] [pad_y rd $ry_end]
+set x_tap [expr {([unit rd $rd_tap] + [unit rd [expr {$rd_tap + 1}]]) / 2.0}]
+set y_g1 [expr {$y_rd_top + 0.61}]
+set x_g1 [expr {$x_m1 - 0.3}]
+m1_to_m2 $x_tap [pad_y rd top]
+wire m2 0.4 $x_tap [pad_y rd top] $x_tap $y_g1
+wire m2 0.4 $x_tap $y_g1 $x_g1 $y_g1
+
+# M1
+bus m1 [range 1 $m1_nf 2] bottom
+set y_m1s [bus m1 [range 0 $m1_nf 2] top]
+gate m1 0 [expr {$m1_nf - 1}]
+spine $x_g1 $y_g1 [gate_y m1 top]
+up m2 $x_g1 $y_g1
+up m1 $x_g1 [gate_y m1 bottom]
+up m1 $x_g1 [gate_y m1 top]
+vss_drop m2 [expr {$x_m1 - 1.0}] $y_m1s
+up li [expr {$x_m1 - 1.0}] [ring_y m1 bottom]
+
+# Y: C_Y's and M2's gates, the mirror's drains, M1, MPDY, R_Y
+set y_m2d [bus m2 [range 1 $m2_nf 2] bottom]
+set y_m2s [bus m2 [range 0 $m2_nf 2] top]
+set y_miyd [bus miy [range 1 $miy_nf 2] top]
+gate mcy 0 [expr {$mcy_nf - 1}] {top bottom} $x_y
+gate m2 0 [expr {$m2_nf - 1}] {top bottom} $x_y
+wire m2 0.4 $x_y $y_miyd [column miy 1] $y_miyd
+spine $x_y [pad_y rd top] [gate_y m2 top]
+up m1 $x_y [pad_y rd top]
+up m2 $x_y $y_ybus
+up m1 $x_y [gate_y mcy bottom]
+up m2 $x_y $y_miyd
+up m1 $x_y [gate_y m2 bottom]
+up m1 $x_y [gate_y m2 top]
+
+# M2 (source and well on VPOST) and D2 into the diodes
+set x_d2 [expr {[column m2 2] - 0.235}]
+set x_vm2 [expr {[column m2 $m2_nf] - 0.295}]
+set x_d2b [column md2 3]
+set y_d2l [expr {$y_vp + 0.855}]
+spine $x_d2 $y_d2l $y_m2d
+up m2 $x_d2 $y_m2d
+up m2 $x_d2 $y_d2l
+wire m2 0.4 $x_d2 $y_d2l $x_d2b $y_d2l
+spine $x_vm2 $y_vp $y_top
+up m2 $x_vm2 $y_vp
+up m2 $x_vm2 $y_m2s
+up li $x_vm2 $y_top
+set y_md2d [bus md2 [range 1 $md2_nf 2] top]
+set y_md2s [bus md2 [range 0 $md2_nf 2] bottom]
+gate md2 0 [expr {$md2_nf - 1}] top
+foreach j [range 1 $md2_nf 2] {
+    rect m1 [expr {[column md2 $j] - 0.115}] [expr {[get md2 y] + $md2_w / 2.0 - 0.05}] \
+        [expr {[column md2 $j] + 0.115}] [gate_y md2 top]
+}
+spine $x_d2b $y_md2d $y_d2l
+up m2 $x_d2b $y_md2d
+up m2 $x_d2b $y_d2l
+vss_drop m2 [expr {[column md2 0] + 0.3}] $y_md2s
+up li [expr {[column md2 0] + 0.3}] [ring_y md2 bottom]
+
+# C_Y, MIRROR, REFERENCE DIODE, CLAMP
+set y_mcyv [bus mcy [range 0 $mcy_nf] top]
+up li [column mcy 0] $y_top m2
+wire m2 0.4 [column mcy 0] $y_mcyv [column mcy 0] $y_vdd
+set x_miyv [expr {[column miy 0] + 0.15}]
+set x_mpgv [expr {[column mpg 0] + 0.15}]
+foreach name {miy mpg} x [list $x_miyv $x_mpgv] {
+    set y [bus $name [range 0 [get $name nf] 2] bottom]
+    gate $name 0 [expr {[get $name nf] - 1}] top
+    spine $x $y $y_vdd
+    up m2 $x $y
+    up li $x $y_top
+    up m2 $x $y_vdd
+}
+rect m1 [finger miy 0] [expr {[gate_y miy top] - 0.115}] [finger mpg [expr {$mpg_nf - 1}]] [expr {[gate_y miy top] + 0.115}]
+set y_pgb [bus mpg [range 1 $mpg_nf 2] top]
+bus mclp 0 bottom
+set y_clpv [bus mclp 1 top]
+wire m2 0.4 [column mpg [expr {$mpg_nf - 1}]] $y_pgb [expr {[column mclp 0] - 0.1}] $y_pgb
+up li [column mclp 1] $y_top m2
+wire m2 0.4 [column mclp 1] $y_clpv [column mclp 1] $y_vdd
+gate mclp 0 0 {top bottom} $x_pdb
+
+# REFERENCE AND TRIM: PG up from MREF and MTUNE, T and TB through RT, PDB down to the trim switch
+set y_pgt [expr {[get mtune y] + [bus_dy $mtune_w top]}]
+set y_pgr [expr {[get mref y] + [bus_dy $mref_w top]}]
+bus mtune 0 top
+set y_t [bus mtune 1 bottom]
+bus mref 1 top
+set y_refs [bus mref 0 bottom]
+wire m2 0.4 [column mref 1] $y_pgr $x_pg $y_pgr
+wire m2 0.4 $x_pg $y_pgt [column mtune 0] $y_pgt
+spine $x_pg $y_pgr [expr {$height - 0.35}]
+up m2 $x_pg $y_pgr
+up m2 $x_pg $y_pgt
+up m2 $x_pg $y_pgb
+up m1 $x_pg [gate_y mpg top]
+wire m2 0.4 [column mref 0] $y_refs [column mref 0] 0.4
+up li [column mref 0] [ring_y mref bottom] m2
+set x_mtv [expr {[ring_x mtune right] - 0.3}]
+up li $x_mtv [ring_y mtune bottom] m2
+wire m2 0.4 $x_mtv [ring_y mtune bottom] $x_mtv 0.4
+gate mtune 0 0 bottom
+spine [get mtune x] 0.35 [gate_y mtune bottom]
+up m1 [get mtune x] [gate_y mtune bottom]
+wire m2 0.4 [column mtune 1] $y_t $x_rt $y_t
+m1_to_m2 $x_rt $y_t
+set y_tb [bus mtsw 0 bottom]
+set y_tsws [bus mtsw 1 top]
+set x_vss_rt [expr {$x_rt + 0.7}]
+wire m2 0.4 [column mtsw 1] $y_tsws $x_vss_rt $y_tsws
+spine $x_rt [pad_y rt top] $y_tb
+up m1 $x_rt [pad_y rt top]
+up m2 $x_rt $y_tb
+vss_drop m2 $x_vss_rt $y_tsws
+up li $x_vss_rt [ring_y mtsw bottom]
+up li $x_vss_rt [ring_y rt bottom]
+gate mtsw 0 0 {top bottom} $x_pdb
+spine $x_pdb [gate_y mtsw bottom] [expr {$height - 0.35}]
+up m1 $x_pdb [gate_y mtsw bottom]
 up m1 $x_pdb [gate_y mclp bottom]
 
 # PORTS
 pin VDD 1 m2 1.0 $y_vdd
 pin VSS 2 m2 1.0 0.4
-pin TOUT 3 m2 0.35 $y_ch1
-pin VPOST 4 m2 [expr {$width - 0.35}] $y_vpost
+pin TOUT 3 m2 0.35 [get mpi y]
+pin VPOST 4 m2 [expr {$width - 0.35}] $y_vp
 pin PD 5 m3 $x_pd [expr {$height - 0.35}]
-pin PDB 6 m3 $x_pdb 0.35
+pin PDB 6 m3 $x_pdb [expr {$height - 0.35}]
 pin NB 7 m3 $x_nb 0.35
-pin VTUNE 8 m3 $x_mtune 0.35
+pin VTUNE 8 m3 [get mtune x] 0.35
+pin PG 9 m3 $x_pg [expr {$height - 0.35}]
 
 gds write $out/gl_postamp.gds
 puts "gl_postamp: [format %.2f $width] x [format %.2f $height] um"
