@@ -586,10 +586,10 @@ wire m2 0.8 0 $y_vdd $width $y_vdd
 set y_s [bus mpi [range 0 $mpost_nf 2] bottom]
 set y_vp [bus mpi [range 1 $mpost_nf 2] top]
 set x_tout [expr {[ring_x mpi left] + 0.33}]
-set x_vp [expr {$x_tout + 0.7}]
-set x_s [expr {$x_vp + 0.7}]
+set x_s [expr {[column mpi $mpost_nf] - 0.15}]
+set x_vp [on_grid [expr {([ring_x mpi right] + [ring_x msink left]) / 2.0}]]   ;# off the TOUT column
 gate mpi 0 [expr {$mpost_nf - 1}] {top bottom} $x_tout
-spine $x_tout [gate_y mpi bottom] [gate_y mpi top]
+wire m3 0.3 $x_tout [gate_y mpi bottom] $x_tout [gate_y mpi top]   ;# narrowest m3: TOUT is the loaded node
 up m1 $x_tout [gate_y mpi bottom]
 up m1 $x_tout [gate_y mpi top]
 wire m2 0.4 0.3 [get mpi y] $x_tout [get mpi y]
@@ -674,7 +674,7 @@ up li $x_vss_q [ring_y rs bottom]
 vss_drop m1 [unit rd [expr {$k_ry + $ry_units - 1}]] [pad_y rd $ry_end]
 set x_tap [expr {([unit rd $rd_tap] + [unit rd [expr {$rd_tap + 1}]]) / 2.0}]
 set y_g1 [expr {$y_rd_top + 0.61}]
-set x_g1 [expr {$x_m1 - 0.3}]
+set x_g1 [expr {$x_m1 - 1.0}]      ;# M1's VSS column between G1 and Y
 m1_to_m2 $x_tap [pad_y rd top]
 wire m2 0.4 $x_tap [pad_y rd top] $x_tap $y_g1
 wire m2 0.4 $x_tap $y_g1 $x_g1 $y_g1
@@ -682,13 +682,13 @@ wire m2 0.4 $x_tap $y_g1 $x_g1 $y_g1
 # M1
 bus m1 [range 1 $m1_nf 2] bottom
 set y_m1s [bus m1 [range 0 $m1_nf 2] top]
-gate m1 0 [expr {$m1_nf - 1}]
+gate m1 0 [expr {$m1_nf - 1}] {top bottom} $x_g1
 spine $x_g1 $y_g1 [gate_y m1 top]
 up m2 $x_g1 $y_g1
 up m1 $x_g1 [gate_y m1 bottom]
 up m1 $x_g1 [gate_y m1 top]
-vss_drop m2 [expr {$x_m1 - 1.0}] $y_m1s
-up li [expr {$x_m1 - 1.0}] [ring_y m1 bottom]
+vss_drop m2 [expr {$x_m1 - 0.3}] $y_m1s
+up li [expr {$x_m1 - 0.3}] [ring_y m1 bottom]
 
 # Y: C_Y's and M2's gates, the mirror's drains, M1, MPDY, R_Y
 set y_m2d [bus m2 [range 1 $m2_nf 2] bottom]
@@ -709,7 +709,7 @@ up m1 $x_y [gate_y m2 top]
 set x_d2 [expr {[column m2 2] - 0.235}]
 set x_vm2 [expr {[column m2 $m2_nf] - 0.295}]
 set x_d2b [column md2 3]
-set y_d2l [expr {$y_vp + 0.855}]
+set y_d2l [expr {$y_vp + 1.6}]     ;# D2 runs 1.2 um from VPOST
 spine $x_d2 $y_d2l $y_m2d
 up m2 $x_d2 $y_m2d
 up m2 $x_d2 $y_d2l
