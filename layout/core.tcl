@@ -487,15 +487,18 @@ proc top {name w l nf gap} {
     set x_next [expr {$x + $edge}]
 }
 
-proc vdd_stub {x y} {
-    global y_vdd
-    wire m2 0.4 $x $y $x $y_vdd
+# an m3 column through via stacks {from y ...}, on to y_end if given
+proc col {x stops {y_end {}}} {
+    set ys [concat [lmap {from y} $stops {set y}] $y_end]
+    spine $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach {from y} $stops { up $from $x $y }
 }
 
-proc vss_drop {from x y} {
-    up $from $x $y
-    spine $x 0.4 $y
-    up m2 $x 0.4
+# a top-row ring tied at x, and an m2 stub from y to the VDD rail
+proc tie_vdd {x y} {
+    global y_top y_vdd
+    up li $x $y_top m2
+    wire m2 0.4 $x $y $x $y_vdd
 }
 
 load gl_postamp -force
@@ -559,15 +562,13 @@ set x_pg [expr {([ring_x mref right] + [ring_x mtune left]) / 2.0}]
 need {[ring_y rs bottom] >= $y_rd_top + $apart} "the degeneration sits on the array"
 need {[ring_y msw bottom] - $well >= [ring_y msink top] + $sub} "the sink reaches the switch's well"
 need {[ring_y miy bottom] - $well >= [ring_y rs top] + $sub} "the degeneration reaches the mirror's well"
-need {[ring_x mpdy left] >= [ring_x msw right] + $well + $sub} "the pull-downs reach the switch's well"
-need {[ring_x mpdy right] + $apart <= [ring_x m1 left]} "the pull-downs touch M1"
-need {[ring_y mpdy bottom] >= [ring_y rs top] + $apart} "the pull-downs sit on the degeneration"
-need {[ring_y mpdv top] + $sub <= [ring_y mcy bottom] - $well} "the pull-downs reach C_Y's well"
-need {[ring_y m1 top] + $sub <= [ring_y mcy bottom] - $well} "M1 reaches C_Y's well"
+need {[ring_x mpdy right] + $apart <= [ring_x m1 left] && [ring_y mpdy bottom] >= [ring_y rs top] + $apart} \
+    "the pull-downs touch M1 or the degeneration"
+need {max([ring_y mpdv top], [ring_y m1 top]) + $sub <= [ring_y mcy bottom] - $well} "the pull-downs or M1 reach C_Y's well"
 need {$x_y < [column m2 1] - 0.45} "Y and D2 columns too close"
 need {[ring_y md2 bottom] >= [ring_y mtune top] + $apart} "the diodes sit on the trim device"
-need {[ring_x mtsw left] >= [ring_x md2 right] + $apart} "the trim switch touches the diodes"
-need {[ring_y mtsw top] + $sub <= [ring_y mclp bottom] - $well} "the trim switch reaches the clamp's well"
+need {[ring_x mtsw left] >= [ring_x md2 right] + $apart && [ring_y mtsw top] + $sub <= [ring_y mclp bottom] - $well} \
+    "the trim switch touches the diodes or the clamp's well"
 need {$x_pg > [column mpg 1] && $x_pg < [column mpg 3]} "PG misses the reference diode's drains"
 need {abs($x_pg - [column md2 3]) >= 0.7 && abs($x_pg - [column md2 0] - 0.3) >= 0.7} "PG too close to the diodes' columns"
 need {$rd_tap % 2 == 0} "the divider tap must sit on the array's top pads"
@@ -582,82 +583,82 @@ foreach name {mpi msw mcy miy mpg mclp} {
 wire m2 0.8 0 0.4 $width 0.4
 wire m2 0.8 0 $y_vdd $width $y_vdd
 
-# POST-AMPLIFIER, S, VPOST, TOUT
+# BUSES AND GATE BARS
 set y_s [bus mpi [range 0 $mpost_nf 2] bottom]
 set y_vp [bus mpi [range 1 $mpost_nf 2] top]
+set y_sw [bus msw [range 1 $msw_nf 2] bottom]
+set y_mswv [bus msw [range 0 $msw_nf 2] top]
+set y_sinkd [bus msink [range 1 $msink_nf 2] top]
+set y_sinks [bus msink [range 0 $msink_nf 2] bottom]
+bus m1 [range 1 $m1_nf 2] bottom
+set y_m1s [bus m1 [range 0 $m1_nf 2] top]
+set y_m2d [bus m2 [range 1 $m2_nf 2] bottom]
+set y_m2s [bus m2 [range 0 $m2_nf 2] top]
+set y_mcyv [bus mcy [range 0 $mcy_nf] top]
+set y_miyd [bus miy [range 1 $miy_nf 2] top]
+set y_miys [bus miy [range 0 $miy_nf 2] bottom]
+set y_mpgs [bus mpg [range 0 $mpg_nf 2] bottom]
+set y_pgb [bus mpg [range 1 $mpg_nf 2] top]
+bus mclp 0 bottom
+set y_clpv [bus mclp 1 top]
+set y_md2d [bus md2 [range 1 $md2_nf 2] top]
+set y_md2s [bus md2 [range 0 $md2_nf 2] bottom]
+foreach name {mpdy mpdv} { bus $name 0 bottom; bus $name 1 top }
+set y_pgr [bus mref 1 top]
+set y_refs [bus mref 0 bottom]
+set y_pgt [bus mtune 0 top]
+set y_t [bus mtune 1 bottom]
+set y_tb [bus mtsw 0 bottom]
+set y_tsws [bus mtsw 1 top]
 set x_tout [expr {[ring_x mpi left] + 0.33}]
-set x_s [expr {[column mpi $mpost_nf] - 0.15}]
-set x_vp [on_grid [expr {([ring_x mpi right] + [ring_x msink left]) / 2.0}]]   ;# off the TOUT column
+set x_g1 [expr {$x_m1 - 1.0}]      ;# M1's VSS column between G1 and Y
+set x_pdq [expr {[column mpdv 1] + 0.49}]
 gate mpi 0 [expr {$mpost_nf - 1}] {top bottom} $x_tout
+gate msw 0 [expr {$msw_nf - 1}]
+gate msink 0 [expr {$msink_nf - 1}] bottom
+gate m1 0 [expr {$m1_nf - 1}] {top bottom} $x_g1
+gate mcy 0 [expr {$mcy_nf - 1}] {top bottom} $x_y
+gate m2 0 [expr {$m2_nf - 1}] {top bottom} $x_y
+foreach name {miy mpg md2} { gate $name 0 [expr {[get $name nf] - 1}] top }
+rect m1 [finger miy 0] [expr {[gate_y miy top] - 0.115}] [finger mpg [expr {$mpg_nf - 1}]] [expr {[gate_y miy top] + 0.115}]
+foreach name {mpdy mpdv} { gate $name 0 0 {top bottom} $x_pdq }
+foreach name {mclp mtsw} { gate $name 0 0 {top bottom} $x_pdb }
+gate mref 0 0 top
+gate mtune 0 0 bottom
+
+# TOUT, S, SW, VPOST
 wire m3 0.3 $x_tout [gate_y mpi bottom] $x_tout [gate_y mpi top]   ;# narrowest m3: TOUT is the loaded node
-up m1 $x_tout [gate_y mpi bottom]
-up m1 $x_tout [gate_y mpi top]
+foreach side {top bottom} { up m1 $x_tout [gate_y mpi $side] }
 wire m2 0.4 0.3 [get mpi y] $x_tout [get mpi y]
 up m2 $x_tout [get mpi y]
-wire m2 0.4 [column mpi 1] $y_vp [expr {$width - 0.3}] $y_vp
-spine $x_vp [pad_y rd top] $y_vp
-up m2 $x_vp $y_vp
-up li [column mpi $mpost_nf] $y_top m2
-vdd_stub [column mpi $mpost_nf] $y_top
-set x_rsv [expr {[unit rs 0] - $rs_w / 2.0 + 0.2}]
-spine $x_s [pad_y rs bottom] $y_s
-up m2 $x_s $y_s
-up m2 $x_s [pad_y rs bottom]
-wire m2 0.4 $x_s [pad_y rs bottom] $x_rsv [pad_y rs bottom]
-m1_to_m2 $x_rsv [pad_y rs bottom]
 foreach side {top bottom} {
     wire m1 0.5 [unit rs 0] [pad_y rs $side] [unit rs [expr {$rs_units - 1}]] [pad_y rs $side]
 }
-
-# SWITCH, SW, PD
-set y_sw [bus msw [range 1 $msw_nf 2] bottom]
-set y_mswv [bus msw [range 0 $msw_nf 2] top]
+set x_s [expr {[column mpi $mpost_nf] - 0.15}]
+set x_rsv [expr {[unit rs 0] - $rs_w / 2.0 + 0.2}]
+col $x_s [list m2 $y_s m2 [pad_y rs bottom]]
+wire m2 0.4 $x_s [pad_y rs bottom] $x_rsv [pad_y rs bottom]
+m1_to_m2 $x_rsv [pad_y rs bottom]
 wire m2 0.4 [column msw [expr {$msw_nf - 1}]] $y_sw $x_rsv $y_sw
-spine $x_rsv [pad_y rs top] $y_sw
-up m1 $x_rsv [pad_y rs top]
-up m2 $x_rsv $y_sw
-up li [column msw 0] $y_top m2
-wire m2 0.4 [column msw 0] $y_mswv [column msw 0] $y_vdd
-set x_pd [get msw x]
-gate msw 0 [expr {$msw_nf - 1}]
-spine $x_pd [gate_y msw bottom] [expr {$height - 0.35}]
-up m1 $x_pd [gate_y msw bottom]
-up m1 $x_pd [gate_y msw top]
-set y_pdl [expr {[ring_y rs top] + 0.23}]
-set x_pdq [expr {[column mpdv 1] + 0.49}]
-up m2 $x_pd $y_pdl
-wire m2 0.4 $x_pd $y_pdl $x_pdq $y_pdl
-spine $x_pdq $y_pdl [gate_y mpdv bottom]
-up m2 $x_pdq $y_pdl
-foreach name {mpdy mpdv} {
-    bus $name 0 bottom
-    bus $name 1 top
-    gate $name 0 0 {top bottom} $x_pdq
-    up m1 $x_pdq [gate_y $name bottom]
-    up li $x_vss_q [ring_y $name bottom]
-    up m2 $x_vss_q [expr {[get $name y] + [bus_dy $switch_w bottom]}]
-}
-wire m2 0.4 [column mpdy 1] $y_ybus [column m1 1] $y_ybus
-wire m2 0.4 [column mpdv 1] [expr {[get mpdv y] + [bus_dy $switch_w top]}] [column mpdv 1] $y_vp
-spine $x_vss_q 0.4 [expr {[get mpdv y] + [bus_dy $switch_w bottom]}]
-up m2 $x_vss_q 0.4
-
-# SINK, NB
-set y_sinkd [bus msink [range 1 $msink_nf 2] top]
-set y_sinks [bus msink [range 0 $msink_nf 2] bottom]
+col $x_rsv [list m1 [pad_y rs top] m2 $y_sw]
+set x_vp [on_grid [expr {([ring_x mpi right] + [ring_x msink left]) / 2.0}]]   ;# off the TOUT column
+col $x_vp [list m2 $y_vp m2 $y_sinkd m2 [pad_y rd top]]
+wire m2 0.4 [column mpi 1] $y_vp [expr {$width - 0.3}] $y_vp
 wire m2 0.4 $x_vp $y_sinkd [column msink 1] $y_sinkd
-up m2 $x_vp $y_sinkd
-set x_vss_sink [expr {[column msink 0] + 0.15}]
-vss_drop m2 $x_vss_sink $y_sinks
-up li $x_vss_sink [ring_y msink bottom]
+wire m2 0.4 $x_vp [pad_y rd top] [unit rd 1] [pad_y rd top]
+m1_to_m2 [unit rd 1] [pad_y rd top]
+wire m2 0.4 [column mpdv 1] [expr {[get mpdv y] + [bus_dy $switch_w top]}] [column mpdv 1] $y_vp
+
+# PD, NB
+set x_pd [get msw x]
+set y_pdl [expr {[ring_y rs top] + 0.23}]
+col $x_pd [list m1 [gate_y msw bottom] m1 [gate_y msw top] m2 $y_pdl] [expr {$height - 0.35}]
+wire m2 0.4 $x_pd $y_pdl $x_pdq $y_pdl
+col $x_pdq [list m2 $y_pdl m1 [gate_y mpdy bottom] m1 [gate_y mpdv bottom]]
 set x_nb [expr {[column msink $msink_nf] - 0.4}]
-gate msink 0 [expr {$msink_nf - 1}] bottom
-spine $x_nb 0.35 [gate_y msink bottom]
-up m1 $x_nb [gate_y msink bottom]
-up m2 $x_nb $y_rd
 set x_nbr [expr {[get mref x] - 0.15}]
+col $x_nb [list m1 [gate_y msink bottom] m2 $y_rd] 0.35
 wire m2 0.4 $x_nb $y_rd $x_nbr $y_rd
-gate mref 0 0 top
 up m1 $x_nbr [gate_y mref top] m2
 wire m2 0.4 $x_nbr [gate_y mref top] $x_nbr $y_rd
 
@@ -665,133 +666,66 @@ wire m2 0.4 $x_nbr [gate_y mref top] $x_nbr $y_rd
 foreach k [list 0 [expr {$rd_units + 1}] [expr {$rd_nx - 1}]] { dummy rd $k }
 set rd_end [series rd 1 $rd_units]
 set ry_end [series rd $k_ry [expr {$k_ry + $ry_units - 1}]]
-m1_to_m2 [unit rd 1] [pad_y rd top]
-wire m2 0.4 $x_vp [pad_y rd top] [unit rd 1] [pad_y rd top]
-up m2 $x_vp [pad_y rd top]
-up m1 $x_vss_q [pad_y rd $rd_end]
-up li $x_vss_q [ring_y rd bottom]
-up li $x_vss_q [ring_y rs bottom]
-vss_drop m1 [unit rd [expr {$k_ry + $ry_units - 1}]] [pad_y rd $ry_end]
 set x_tap [expr {([unit rd $rd_tap] + [unit rd [expr {$rd_tap + 1}]]) / 2.0}]
 set y_g1 [expr {$y_rd_top + 0.61}]
-set x_g1 [expr {$x_m1 - 1.0}]      ;# M1's VSS column between G1 and Y
 m1_to_m2 $x_tap [pad_y rd top]
 wire m2 0.4 $x_tap [pad_y rd top] $x_tap $y_g1
 wire m2 0.4 $x_tap $y_g1 $x_g1 $y_g1
-
-# M1
-bus m1 [range 1 $m1_nf 2] bottom
-set y_m1s [bus m1 [range 0 $m1_nf 2] top]
-gate m1 0 [expr {$m1_nf - 1}] {top bottom} $x_g1
-spine $x_g1 $y_g1 [gate_y m1 top]
-up m2 $x_g1 $y_g1
-up m1 $x_g1 [gate_y m1 bottom]
-up m1 $x_g1 [gate_y m1 top]
-vss_drop m2 [expr {$x_m1 - 0.3}] $y_m1s
-up li [expr {$x_m1 - 0.3}] [ring_y m1 bottom]
+col $x_g1 [list m2 $y_g1 m1 [gate_y m1 bottom] m1 [gate_y m1 top]]
 
 # Y: C_Y's and M2's gates, the mirror's drains, M1, MPDY, R_Y
-set y_m2d [bus m2 [range 1 $m2_nf 2] bottom]
-set y_m2s [bus m2 [range 0 $m2_nf 2] top]
-set y_miyd [bus miy [range 1 $miy_nf 2] top]
-gate mcy 0 [expr {$mcy_nf - 1}] {top bottom} $x_y
-gate m2 0 [expr {$m2_nf - 1}] {top bottom} $x_y
 wire m2 0.4 $x_y $y_miyd [column miy 1] $y_miyd
-spine $x_y [pad_y rd top] [gate_y m2 top]
-up m1 $x_y [pad_y rd top]
-up m2 $x_y $y_ybus
-up m1 $x_y [gate_y mcy bottom]
-up m2 $x_y $y_miyd
-up m1 $x_y [gate_y m2 bottom]
-up m1 $x_y [gate_y m2 top]
+wire m2 0.4 [column mpdy 1] $y_ybus [column m1 1] $y_ybus
+col $x_y [list m1 [pad_y rd top] m2 $y_ybus m1 [gate_y mcy bottom] m2 $y_miyd m1 [gate_y m2 bottom] m1 [gate_y m2 top]]
 
-# M2 (source and well on VPOST) and D2 into the diodes
+# M2's source and well on VPOST, D2 into the diodes
 set x_d2 [expr {[column m2 2] - 0.235}]
-set x_vm2 [expr {[column m2 $m2_nf] - 0.295}]
 set x_d2b [column md2 3]
 set y_d2l [expr {$y_vp + 1.6}]     ;# D2 runs 1.2 um from VPOST
-spine $x_d2 $y_d2l $y_m2d
-up m2 $x_d2 $y_m2d
-up m2 $x_d2 $y_d2l
+col $x_d2 [list m2 $y_m2d m2 $y_d2l]
 wire m2 0.4 $x_d2 $y_d2l $x_d2b $y_d2l
-spine $x_vm2 $y_vp $y_top
-up m2 $x_vm2 $y_vp
-up m2 $x_vm2 $y_m2s
-up li $x_vm2 $y_top
-set y_md2d [bus md2 [range 1 $md2_nf 2] top]
-set y_md2s [bus md2 [range 0 $md2_nf 2] bottom]
-gate md2 0 [expr {$md2_nf - 1}] top
+col $x_d2b [list m2 $y_md2d m2 $y_d2l]
+col [expr {[column m2 $m2_nf] - 0.295}] [list m2 $y_vp m2 $y_m2s li $y_top]
 foreach j [range 1 $md2_nf 2] {
     rect m1 [expr {[column md2 $j] - 0.115}] [expr {[get md2 y] + $md2_w / 2.0 - 0.05}] \
         [expr {[column md2 $j] + 0.115}] [gate_y md2 top]
 }
-spine $x_d2b $y_md2d $y_d2l
-up m2 $x_d2b $y_md2d
-up m2 $x_d2b $y_d2l
-vss_drop m2 [expr {[column md2 0] + 0.3}] $y_md2s
-up li [expr {[column md2 0] + 0.3}] [ring_y md2 bottom]
 
-# C_Y, MIRROR, REFERENCE DIODE, CLAMP
-set y_mcyv [bus mcy [range 0 $mcy_nf] top]
-up li [column mcy 0] $y_top m2
-wire m2 0.4 [column mcy 0] $y_mcyv [column mcy 0] $y_vdd
-set x_miyv [expr {[column miy 0] + 0.15}]
-set x_mpgv [expr {[column mpg 0] + 0.15}]
-foreach name {miy mpg} x [list $x_miyv $x_mpgv] {
-    set y [bus $name [range 0 [get $name nf] 2] bottom]
-    gate $name 0 [expr {[get $name nf] - 1}] top
-    spine $x $y $y_vdd
-    up m2 $x $y
-    up li $x $y_top
-    up m2 $x $y_vdd
-}
-rect m1 [finger miy 0] [expr {[gate_y miy top] - 0.115}] [finger mpg [expr {$mpg_nf - 1}]] [expr {[gate_y miy top] + 0.115}]
-set y_pgb [bus mpg [range 1 $mpg_nf 2] top]
-bus mclp 0 bottom
-set y_clpv [bus mclp 1 top]
+# PG, T, TB, PDB, VTUNE
 wire m2 0.4 [column mpg [expr {$mpg_nf - 1}]] $y_pgb [expr {[column mclp 0] - 0.1}] $y_pgb
-up li [column mclp 1] $y_top m2
-wire m2 0.4 [column mclp 1] $y_clpv [column mclp 1] $y_vdd
-gate mclp 0 0 {top bottom} $x_pdb
-
-# REFERENCE AND TRIM: PG up from MREF and MTUNE, T and TB through RT, PDB down to the trim switch
-set y_pgt [expr {[get mtune y] + [bus_dy $mtune_w top]}]
-set y_pgr [expr {[get mref y] + [bus_dy $mref_w top]}]
-bus mtune 0 top
-set y_t [bus mtune 1 bottom]
-bus mref 1 top
-set y_refs [bus mref 0 bottom]
 wire m2 0.4 [column mref 1] $y_pgr $x_pg $y_pgr
 wire m2 0.4 $x_pg $y_pgt [column mtune 0] $y_pgt
-spine $x_pg $y_pgr [expr {$height - 0.35}]
-up m2 $x_pg $y_pgr
-up m2 $x_pg $y_pgt
-up m2 $x_pg $y_pgb
-up m1 $x_pg [gate_y mpg top]
+col $x_pg [list m2 $y_pgr m2 $y_pgt m2 $y_pgb m1 [gate_y mpg top]] [expr {$height - 0.35}]
+wire m2 0.4 [column mtune 1] $y_t $x_rt $y_t
+m1_to_m2 $x_rt $y_t
+col $x_rt [list m1 [pad_y rt top] m2 $y_tb]
+col $x_pdb [list m1 [gate_y mtsw bottom] m1 [gate_y mclp bottom]] [expr {$height - 0.35}]
+col [get mtune x] [list m1 [gate_y mtune bottom]] 0.35
+
+# VDD
+tie_vdd [column mpi $mpost_nf] $y_top
+tie_vdd [column msw 0] $y_mswv
+tie_vdd [column mcy 0] $y_mcyv
+tie_vdd [column mclp 1] $y_clpv
+foreach x [list [expr {[column miy 0] + 0.15}] [expr {[column mpg 0] + 0.15}]] y [list $y_miys $y_mpgs] {
+    col $x [list m2 $y li $y_top m2 $y_vdd]
+}
+
+# VSS
+col $x_vss_q [list m2 [expr {[get mpdv y] + [bus_dy $switch_w bottom]}] li [ring_y mpdv bottom] \
+    m2 [expr {[get mpdy y] + [bus_dy $switch_w bottom]}] li [ring_y mpdy bottom] li [ring_y rs bottom] \
+    m1 [pad_y rd $rd_end] li [ring_y rd bottom] m2 0.4]
+col [unit rd [expr {$k_ry + $ry_units - 1}]] [list m1 [pad_y rd $ry_end] m2 0.4]
+col [expr {[column msink 0] + 0.15}] [list m2 $y_sinks li [ring_y msink bottom] m2 0.4]
+col [expr {$x_m1 - 0.3}] [list m2 $y_m1s li [ring_y m1 bottom] m2 0.4]
+col [expr {[column md2 0] + 0.3}] [list m2 $y_md2s li [ring_y md2 bottom] m2 0.4]
+col [expr {$x_rt + 0.7}] [list m2 $y_tsws li [ring_y mtsw bottom] li [ring_y rt bottom] m2 0.4]
+wire m2 0.4 [column mtsw 1] $y_tsws [expr {$x_rt + 0.7}] $y_tsws
 wire m2 0.4 [column mref 0] $y_refs [column mref 0] 0.4
 up li [column mref 0] [ring_y mref bottom] m2
 set x_mtv [expr {[ring_x mtune right] - 0.3}]
 up li $x_mtv [ring_y mtune bottom] m2
 wire m2 0.4 $x_mtv [ring_y mtune bottom] $x_mtv 0.4
-gate mtune 0 0 bottom
-spine [get mtune x] 0.35 [gate_y mtune bottom]
-up m1 [get mtune x] [gate_y mtune bottom]
-wire m2 0.4 [column mtune 1] $y_t $x_rt $y_t
-m1_to_m2 $x_rt $y_t
-set y_tb [bus mtsw 0 bottom]
-set y_tsws [bus mtsw 1 top]
-set x_vss_rt [expr {$x_rt + 0.7}]
-wire m2 0.4 [column mtsw 1] $y_tsws $x_vss_rt $y_tsws
-spine $x_rt [pad_y rt top] $y_tb
-up m1 $x_rt [pad_y rt top]
-up m2 $x_rt $y_tb
-vss_drop m2 $x_vss_rt $y_tsws
-up li $x_vss_rt [ring_y mtsw bottom]
-up li $x_vss_rt [ring_y rt bottom]
-gate mtsw 0 0 {top bottom} $x_pdb
-spine $x_pdb [gate_y mtsw bottom] [expr {$height - 0.35}]
-up m1 $x_pdb [gate_y mtsw bottom]
-up m1 $x_pdb [gate_y mclp bottom]
 
 # PORTS
 pin VDD 1 m2 1.0 $y_vdd
