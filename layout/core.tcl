@@ -20,7 +20,7 @@ set mpd_w 1
 set mpd_l 0.15
 
 # SIZES: gl_postamp
-# Every finger is the schematic unit's own W and L; nf is the unit count.
+# Every finger is the schematic unit's own W and L; nf counts the units (or the schematic's fingers).
 set msw_w 15                 ;# series switch XMSWA-D
 set msw_l 0.25
 set msw_nf 4
@@ -471,7 +471,7 @@ puts "gl_tia: [format %.2f $width] x [format %.2f $height] um"
 
 # GL_POSTAMP
 # The p devices hang in one row under VDD (M2 in its own well on VPOST). Below: the sink under
-# the switch, the degeneration, M1 and the pull-downs under C_Y, the diodes and the reference on
+# the switch, the degeneration, M1 and the pull-downs under C_Y and M2, the diodes and the reference on
 # the right, the divider and R_Y array along VSS. m2 runs across, m3 up and down.
 proc p_ring {w} { return [expr {$w / 2.0 + 0.83}] }
 proc n_ring {w} { return [expr {$w / 2.0 + 0.785}] }
@@ -513,7 +513,7 @@ set wells 1.8                ;# p rings in wells 1.27 apart
 set y_rd [on_grid [expr {1.3 + [r_ring $rd_l]}]]
 set y_rd_top [expr {$y_rd + [r_ring $rd_l]}]
 set y_sink [on_grid [expr {$y_rd_top + $apart + [n_ring $msink_w]}]]
-set y_rs [expr {$y_sink + ($rs_l - 0.16) / 2.0 + 1.08}]   ;# S pad level with the sink's middle
+set y_rs [expr {$y_sink + ($rs_l - 0.16) / 2.0 + 1.08}]   ;# S pad level with the sink's middle, between its buses
 set y_top [on_grid [expr {$y_rd_top + $sub + $well + 2 * [p_ring $mpost_w]}]]
 set y_vdd [expr {$y_top + 1.065}]
 set height [expr {$y_vdd + 0.4}]
@@ -552,7 +552,8 @@ mos mref nfet_01v8 [expr {[ring_x rd right] + $apart + [mos_edge $mref_l 1]}] [e
 mos mtune nfet_01v8_lvt [expr {[ring_x mref right] + $apart + [mos_edge $mtune_l 1]}] \
     [expr {1.3 + [n_ring $mtune_w]}] $mtune_w $mtune_l 1
 set x_pdb [expr {[get mclp x] + 0.38}]
-set x_rt [on_grid [expr {max($x_pdb + 0.7, max([ring_x mtune right], [ring_x md2 right]) + $apart + $rt_w / 2.0 + 0.565)}]]
+set x_rt [on_grid [expr {max($x_pdb + 0.7, max([ring_x mtune right], [ring_x md2 right]) + $apart + \
+    $rt_w / 2.0 + 0.565)}]]
 res rt $x_rt [expr {1.3 + [r_ring $rt_l]}] $rt_w $rt_l 1
 mos mtsw nfet_01v8 [expr {$x_rt + [half_pitch $switch_l 1]}] \
     [expr {[ring_y rt top] + $apart + [n_ring $switch_w]}] $switch_w $switch_l 1
@@ -564,13 +565,15 @@ need {[ring_y msw bottom] - $well >= [ring_y msink top] + $sub} "the sink reache
 need {[ring_y miy bottom] - $well >= [ring_y rs top] + $sub} "the degeneration reaches the mirror's well"
 need {[ring_x mpdy right] + $apart <= [ring_x m1 left] && [ring_y mpdy bottom] >= [ring_y rs top] + $apart} \
     "the pull-downs touch M1 or the degeneration"
-need {max([ring_y mpdv top], [ring_y m1 top]) + $sub <= [ring_y mcy bottom] - $well} "the pull-downs or M1 reach C_Y's well"
+need {max([ring_y mpdv top], [ring_y m1 top]) + $sub <= [ring_y mcy bottom] - $well} \
+    "the pull-downs or M1 reach C_Y's well"
 need {$x_y < [column m2 1] - 0.45} "Y and D2 columns too close"
 need {[ring_y md2 bottom] >= [ring_y mtune top] + $apart} "the diodes sit on the trim device"
 need {[ring_x mtsw left] >= [ring_x md2 right] + $apart && [ring_y mtsw top] + $sub <= [ring_y mclp bottom] - $well} \
     "the trim switch touches the diodes or the clamp's well"
 need {$x_pg > [column mpg 1] && $x_pg < [column mpg 3]} "PG misses the reference diode's drains"
-need {abs($x_pg - [column md2 3]) >= 0.7 && abs($x_pg - [column md2 0] - 0.3) >= 0.7} "PG too close to the diodes' columns"
+need {abs($x_pg - [column md2 3]) >= 0.7 && abs($x_pg - [column md2 0] - 0.3) >= 0.7} \
+    "PG too close to the diodes' columns"
 need {$rd_tap % 2 == 0} "the divider tap must sit on the array's top pads"
 
 # one n-well a VDD device, joined where neighbours abut; M2's own well is the generator's
@@ -620,7 +623,8 @@ gate m1 0 [expr {$m1_nf - 1}] {top bottom} $x_g1
 gate mcy 0 [expr {$mcy_nf - 1}] {top bottom} $x_y
 gate m2 0 [expr {$m2_nf - 1}] {top bottom} $x_y
 foreach name {miy mpg md2} { gate $name 0 [expr {[get $name nf] - 1}] top }
-rect m1 [finger miy 0] [expr {[gate_y miy top] - 0.115}] [finger mpg [expr {$mpg_nf - 1}]] [expr {[gate_y miy top] + 0.115}]
+rect m1 [finger miy 0] [expr {[gate_y miy top] - 0.115}] [finger mpg [expr {$mpg_nf - 1}]] \
+    [expr {[gate_y miy top] + 0.115}]
 foreach name {mpdy mpdv} { gate $name 0 0 {top bottom} $x_pdq }
 foreach name {mclp mtsw} { gate $name 0 0 {top bottom} $x_pdb }
 gate mref 0 0 top
