@@ -16,7 +16,6 @@ XBUF vdd 0 vpost out pd pdb nb gl_buffer
 
 * ESTIMATED WIRE LOADS
 CWIIN iin 0 10f
-CWTOUT tout 0 5f
 CWVPOST vpost 0 8f
 CWOUT out 0 15f
 CWNB nb 0 20f

@@ -7,9 +7,9 @@ XREP VDD VSS PD PDB NB PB PG VLS VLS gl_replica
 XBUF VDD VSS VPOST OUT PD PDB NB gl_buffer
 
 * ESTIMATED WIRE LOADS
-* Schematic-only estimates of the routing between blocks; the drawn core replaces its own.
+* Estimates of the routing between blocks, which is not drawn. TOUT has none: gl_tia and
+* gl_postamp abut there, and their extracted netlists carry their own wiring.
 CWIIN IIN VSS 10f
-CWTOUT TOUT VSS 5f
 CWVPOST VPOST VSS 8f
 CWOUT OUT VSS 15f
 CWNB NB VSS 20f

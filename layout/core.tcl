@@ -380,8 +380,8 @@ need {abs($x_rfi - [unit r1 1]) < 0.78} "RFI misses RF5's pad"
 need {$x_mpd < [ring_x r1 right]} "XMPD's ring has no Rf ring under it"
 
 # SUPPLY RAILS
-wire m2 0.8 0 0.4 $width 0.4
-wire m2 0.8 0 $y_vdd $width $y_vdd
+rect m2 0 0 $width 0.8
+rect m2 0 [expr {$y_vdd - 0.4}] $width [expr {$y_vdd + 0.4}]
 
 # INPUT DEVICE: a dummy finger each side, its gate tied to the ring
 set vss_cols [concat [range 0 [expr {$first - 1}]] [range $first $after 2] [range [expr {$after + 1}] $nf_in]]
@@ -652,8 +652,8 @@ foreach name {mpi msw mcy miy mpg mclp} {
 }
 
 # SUPPLY RAILS
-wire m2 0.8 0 0.4 $width 0.4
-wire m2 0.8 0 $y_vdd $width $y_vdd
+rect m2 0 0 $width 0.8
+rect m2 0 [expr {$y_vdd - 0.4}] $width [expr {$y_vdd + 0.4}]
 
 # BUSES AND GATE BARS
 set y_s [bus mpi [range 0 $mpost_nf 2] bottom]
