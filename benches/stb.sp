@@ -9,9 +9,9 @@ vpd pd 0 0
 * level-shift gate (its VLS port) to vlsr instead of the VLS line it drives. A pytest test holds
 * the two in step.
 XBIAS vdd 0 pd pdb nb pb gl_bias
-XTIA vdd 0 iin rfi tout pd pdb pb nb vls gl_tia
+XTIA vdd 0 iin rfi tout pd pdb pb nb vlsf gl_tia
 XPOST vdd 0 tout vpost pd pdb nb vtune pg gl_postamp
-XREP vdd 0 pd pdb nb pb pg vls vlsr gl_replica
+XREP vdd 0 pd pdb nb pb pg vls vlsr vlsf gl_replica
 XBUF vdd 0 vpost out pd pdb nb gl_buffer
 
 * ESTIMATED WIRE LOADS

@@ -1,9 +1,9 @@
 .subckt gl_rx VDD VSS IIN OUT PD VTUNE
 
 XBIAS VDD VSS PD PDB NB PB gl_bias
-XTIA VDD VSS IIN IIN TOUT PD PDB PB NB VLS gl_tia
+XTIA VDD VSS IIN IIN TOUT PD PDB PB NB VLSF gl_tia
 XPOST VDD VSS TOUT VPOST PD PDB NB VTUNE PG gl_postamp
-XREP VDD VSS PD PDB NB PB PG VLS VLS gl_replica
+XREP VDD VSS PD PDB NB PB PG VLS VLS VLSF gl_replica
 XBUF VDD VSS VPOST OUT PD PDB NB gl_buffer
 
 * ESTIMATED WIRE LOADS

@@ -97,8 +97,8 @@ such element is in the cells or benches.
   node as the VLS line (no filter resistor) and NB and PB filters near 5 MHz: 87 to 154 nA.
   Attempt 2: the regular-Vt sink above: 89 to 165 nA. Attempt 3: the beta-multiplier core built
   as eight cores in parallel (the same current density, 2.8 times less relative noise): 79 to
-  106 nA, met at every corner; 92 to 106 nA after the wake changes below, in the CI run. The replica's share is still 42 % at tt, over the 20 nA that the
-  plan budgets for it.
+  106 nA, met at every corner; 92 to 106 nA after the wake changes below, in the CI run. The replica's share was still 42 % at tt then, over the 20 nA that the
+  plan budgets for it; the line filters under Crossings cut it.
 - **Wake 715 ns at ff.** With VLS clamped to VDD in power-down, at ff the replica's M2 starts
   near 80 % of its target, so neither a boost on a "half current" detector nor the integrator
   moves VLS quickly through the range where the source is off. A threshold raised to 0.8 of the
@@ -115,12 +115,36 @@ such element is in the cells or benches.
   sources, which the link and power-up benches had moved to benches/supply.spice, so the deck had
   no supply and its operating point failed. The deck now includes benches/supply.spice.
 
-## Not met
+## Crossings
 
-- **Noise at one crossing.** Outside CI, at fast transistors with low passives, 1.62 V and 85 C,
-  the noise bench gives 122.0 nA against 120 (scratch deck: the noise bench's deck with that
-  corner's header). Slow transistors with low passives at 1.62 V and -40 C give 119.3 nA. Listed
-  under the pending key crossings.
+The crossings were run once outside CI: each bench's own deck at tt, from its run folder, with
+the crossing's corner header in front (scratch decks).
+
+- **Crossings at the wrong supply.** The first crossing runs took the bench body from a tt run
+  folder, which sets `.param vdd=1.8` after the header, so every crossing ran at 1.8 V: the noise
+  at fast transistors, low passives, 1.62 V and 85 C read 122.0 nA, where signoff's own run at that
+  point (`--corner ff --at vdd=1.62 --at temp=85`) gives 128.9 nA on the extracted core. The
+  runner now drops the body's supply line.
+- **Noise 128.9 nA at fast transistors, low passives, 1.62 V, 85 C.** Above the 120 nA limit,
+  with the replica at 42 % of it: inside the replica loop's bandwidth (tens of MHz) the replica's
+  own noise moves VLS N-fold. Attempt 1: a 2 pF gate capacitor on PG, which carries the I_Y
+  reference's noise to both mirrors: 126.6 nA (schematic), no wake cost; 10 pF took ss_hot's wake
+  to 493 ns. Attempt 2: an RC between the loop's node and the main TIA's source gates, outside the
+  loop, with the PG capacitor: 16 kOhm and 1 pF gave 120.6 nA (schematic, ideal R and C); 12 kOhm
+  and 1.5 pF (kit devices) 119.9 nA (extracted), with every wake 40 to 70 ns longer. Attempt 3: the NB line filter at half its
+  resistance and 3.25 times its capacitance, with a four-unit reference: 113.0 nA, but wake 402 ns
+  at ff and 333 ns at ss and ss_hot. Adopted: attempt 2 at 9 kOhm and 2 pF (MIM) with the PG
+  capacitor, in gl_replica: 119.35 nA there (project row noise_crossing), 94 nA at tt (from 106),
+  and the longest wake 354.6 ns of 150 at ff (from 292). Noise and wake trade along the same
+  filter corners; no point tried gave more than 1.5 nA of margin with a wake under 370 ns.
+- **Post-amplifier margin 38.9 mV at slow transistors, low passives, 1.62 V, -40 C.** Against
+  the project's 50 mV (the device stays saturated). Low passives raise the beta multiplier's
+  current, so M1's V_GS and with it VPOST rise (1.249 V), and the post-amplifier's V_SD shrinks. M1's
+  margin is Y less its V_DSAT, and Y is VPOST less M2's V_SG, so VPOST trades the two margins one
+  for one: their sum there is 143 mV, but the lowest M1 margin is 79 mV (ff_cold). Tried: the
+  degeneration as three units instead of two (main and replica): 41 mV there, and M1's margin at
+  ff fell to 38.7 mV. A divider of k near 0.608 instead of 0.6 would balance both (analysis, not
+  run); five equal units give no such tap. Listed under the pending key crossings.
 
 ## Drawn core
 
@@ -147,11 +171,37 @@ such element is in the cells or benches.
   res_high_po generator width; the script draws it as one 0.69 um unit, l = 9.35 um, of the same
   resistance, and gl_tia's LVS failed on that size alone. The closed DC window replaced the level
   shift with 1.41 um units.
-- **Drawn to the first cut.** The script draws the first cut's gl_tia and gl_postamp (0 DRC
-  errors in Magic's full rules and the kit's KLayout deck, gl_postamp matched in LVS). The
-  closed DC window rebuilt both cells from single-finger units and added the sink, the source
-  switches and the NB and PG ports while it was drawn, so the script must be brought to those
-  netlists before its DRC, LVS and extraction gate anything.
+- **Drawn to the first cut.** The first script drew the first cut's gl_tia and gl_postamp; the
+  closed DC window rebuilt both cells from single-finger units while it was drawn. Both sections
+  were redrawn to the unit netlists, every finger at its schematic unit's W and L (the extracted
+  netlist is simulated finger by finger).
+- **Gate pads under the minimum area.** The generator's single-finger gate contacts on the 1 um,
+  L = 0.15 switches (XMPD in gl_tia; the PD and PDB switches in gl_postamp) were left as metal1
+  pads under the minimum area where a bar covered only one side (met1.6). Both sides get bars.
+- **Dummy columns off VSS.** Shortening the input device's drain metal also shortened its outer
+  dummy columns, which fell off the VSS bus, and LVS failed. A metal1 strip ties them back.
+- **TOUT 44.6 fF in gl_tia.** With the generator's full-length drain metal, most of TOUT's
+  capacitance was coupling inside the 20-finger load (22.5 fF to VDD, 8.3 fF to PB). The drain
+  metal on TOUT and IIN now reaches only as far as its bus: TOUT 32.7 fF, of which the load and
+  input devices alone extract about 27 fF, so about 6 fF is wiring. The first cut's 51 fF was
+  mostly inside its load too (one of its 25-finger rows alone extracts 16.5 fF), not wiring.
+- **SW column against VSS.** In gl_postamp the SW drop onto the degeneration's pad was 0.245 um
+  from the pull-downs' VSS column on metal3. It moved 0.1 um onto the pad's edge.
+- **R_Y ended on the wrong pad.** Four units in series end on their top pads, but VSS was taken
+  from RY4's bottom pad; netgen saw one resistor and one net too many. VSS now comes from the side
+  that the series routine returns.
+- **TOUT beside VPOST.** VPOST's metal3 column ran 0.3 um from TOUT's for 17 um: 3.65 fF of
+  TOUT's 8.24 fF went to VPOST, multiplied by the stage's gain. VPOST's column moved between the
+  post-amplifier and the sink and TOUT's narrowed: 6.95 fF, 2.12 fF of it to VPOST.
+- **Y beside G1.** M1's G1 and Y columns 0.7 um apart gave 2.25 fF between them; M1's VSS column
+  now runs between: 0.56 fF.
+- **Rails past the cell.** The supply rails were drawn as 0.8 um wires whose ends stood 0.4 um
+  past both sides, which the area figures counted. They are rectangles within the cell now.
+- **Noise groups after extraction.** Extraction renumbers the drawn devices, so the noise
+  bench's share groups by device name found nothing. They are now nets (`xtia/RFI`,
+  `xtia/LS`), resolved in each run's own netlist. The old level-shift pattern `xtia.xmls` had
+  also matched XMLS, the 19th unit of the TIA's load: the level-shift share at tt is 17.35 %, not
+  17.40 %.
 
 ## Open hazard
 
