@@ -169,9 +169,9 @@ proc mos_edge {l nf} {
     return [expr {$nf * [half_pitch $l $nf] + 0.57}]
 }
 
-proc mos {name model x y w l nf} {
+proc mos {name model x y w l nf {cov {}}} {
     global dev
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf {*}$cov]
     place $cell $name $x $y
     set half [half_pitch $l $nf]
     set p [string match pfet* $model]
@@ -326,23 +326,11 @@ proc well_half {l nf} {
     return [expr {[mos_edge $l $nf] + 0.265}]
 }
 
-# mos with the generator's via coverage: "viadrn -30" keeps the m1 of the even columns to
+# Drain metal, through mos's last argument: "viadrn -30" keeps the m1 of the even columns to
 # their top 30%, "viasrc +30" that of the odd ones to their bottom 30%, enough for the bus.
 # Only on drains at TOUT and IIN: full-length m1 there put 12 fF more on TOUT and 5 fF more
 # on IIN (extracted). The li left alone adds drain resistance, which a saturated device does
 # not feel; sources keep full m1, as li there would degenerate the device.
-proc mos_cov {name model x y w l nf cov} {
-    global dev
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf {*}$cov]
-    place $cell $name $x $y
-    set half [half_pitch $l $nf]
-    set p [string match pfet* $model]
-    dict set dev $name [dict create x $x y $y w $w l $l nf $nf pitch [expr {2 * $half}] \
-        gate [expr {$w / 2.0 + ($p ? 0.32 : 0.275)}] \
-        ring [expr {$w / 2.0 + ($p ? 0.83 : 0.785)}] \
-        edge [expr {$nf * $half + 0.57}] \
-        alternate [expr {$nf > 1 && $l < 0.26}]]
-}
 
 # PLACEMENT
 set x_ls [on_grid [expr {0.3 + [well_half $mls_l $mls_nf]}]]
@@ -365,12 +353,12 @@ set y_p [on_grid [expr {$y_r1 + $rf_ring + $tap + $res_well + $mp_w / 2.0 + 1.09
 set y_vdd [on_grid [expr {max($y_p + $mp_w / 2.0, $y_t + $mls_w / 2.0) + 1.095 + 0.8}]]
 set height [expr {$y_vdd + 0.4}]
 
-mos_cov mls pfet_01v8 $x_ls $y_t $mls_w $mls_l $mls_nf {viasrc +30}
-mos_cov msk nfet_01v8 $x_ls $y_k $msk_w $msk_l $msk_nf {viasrc -40}
-mos_cov xin nfet_01v8 $x_i $y_a $mn_w $mn_l $nf_in {viadrn -30}
+mos mls pfet_01v8 $x_ls $y_t $mls_w $mls_l $mls_nf {viasrc +30}
+mos msk nfet_01v8 $x_ls $y_k $msk_w $msk_l $msk_nf {viasrc -40}
+mos xin nfet_01v8 $x_i $y_a $mn_w $mn_l $nf_in {viadrn -30}
 res rl $x_rl $y_a $unit_w $rf_l $rl_nx
 res r1 $x_r1 $y_r1 $unit_w $rf_l $r1_nx
-mos_cov mp pfet_01v8 $x_p $y_p $mp_w $mp_l $mp_nf {viasrc +30}
+mos mp pfet_01v8 $x_p $y_p $mp_w $mp_l $mp_nf {viasrc +30}
 set y_tout [expr {$y_p + [bus_dy $mp_w bottom]}]
 mos mpd nfet_01v8 $x_mpd [expr {$y_tout - [bus_dy $mpd_w top]}] $mpd_w $mpd_l 1
 mos mlsw pfet_01v8 $x_sw $y_t $mlsw_w $mlsw_l $mlsw_nf
