@@ -7,10 +7,17 @@ PYTHON  ?= python3
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
+# THE DRAWN CORE'S FILES
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE := gl_tia gl_postamp
+GDS := $(CORE:%=build/layout/%.gds)
+
 .PHONY: sim ac noise wake rewake powerup stb test pytest signoff model eye layout draw extract plot flow seq corner-check
 
 # BENCHES
-sim ac noise wake rewake powerup stb: corner-check
+# Every bench simulates the drawn core, so a missing or older GDS is drawn first.
+sim ac noise wake rewake powerup stb: corner-check $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) $(AT)
 
 corner-check:
@@ -30,12 +37,11 @@ signoff:
 	signoff run $(CORE_CONFIG)
 
 # DRAWN CORE
-PDK_ROOT ?= /opt/pdk
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE := gl_tia gl_postamp
+$(GDS) &: layout/core.tcl
+	$(MAKE) draw
 
 draw:
-	@mkdir -p build/layout && rm -f $(CORE:%=build/layout/%.gds)
+	@mkdir -p build/layout && rm -f $(GDS)
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout.log 2>&1
 	@for cell in $(CORE); do test -s build/layout/$$cell.gds || { grep -i error build/layout.log; echo "make draw: no $$cell.gds" >&2; exit 1; }; done
 	@grep -E '^gl_.*um$$' build/layout.log

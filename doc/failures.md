@@ -197,6 +197,12 @@ the crossing's corner header in front (scratch decks).
   now runs between: 0.56 fF.
 - **Rails past the cell.** The supply rails were drawn as 0.8 um wires whose ends stood 0.4 um
   past both sides, which the area figures counted. They are rectangles within the cell now.
+- **Series-switch fault on the schematic only.** Once gl_postamp was drawn, the fault that takes
+  out the post-amplifier's series switch still patched only its schematic: the drawn cell no
+  longer matched it, and the fault's wake run at ff had no operating point, so the fault was not
+  caught (CI run of e0794f5). The patch now takes SW onto VDD in the schematic and, with a
+  local-interconnect strap across the switch's first finger, in the layout too; the patched cell
+  still matches, and the power-down current reads 2544 uA at ff.
 - **Noise groups after extraction.** Extraction renumbers the drawn devices, so the noise
   bench's share groups by device name found nothing. They are now nets (`xtia/RFI`,
   `xtia/LS`), resolved in each run's own netlist. The old level-shift pattern `xtia.xmls` had
