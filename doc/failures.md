@@ -139,12 +139,15 @@ the crossing's corner header in front (scratch decks).
   filter corners; no point tried gave more than 1.5 nA of margin with a wake under 370 ns.
 - **Post-amplifier margin 38.9 mV at slow transistors, low passives, 1.62 V, -40 C.** Against
   the project's 50 mV (the device stays saturated). Low passives raise the beta multiplier's
-  current, so M1's V_GS and with it VPOST rise (1.249 V), and the post-amplifier's V_SD shrinks. M1's
-  margin is Y less its V_DSAT, and Y is VPOST less M2's V_SG, so VPOST trades the two margins one
-  for one: their sum there is 143 mV, but the lowest M1 margin is 79 mV (ff_cold). Tried: the
-  degeneration as three units instead of two (main and replica): 41 mV there, and M1's margin at
-  ff fell to 38.7 mV. A divider of k near 0.608 instead of 0.6 would balance both (analysis, not
-  run); five equal units give no such tap. Listed under the pending key crossings.
+  current, so M1's V_GS and with it VPOST rise (1.249 V), while the low supply holds the
+  post-amplifier's source down, so its V_SD shrinks. M1's margin is Y less its V_DSAT, and Y is
+  VPOST less M2's V_SG, so moving VPOST trades the two margins, and the lowest M1 margin is 79 mV
+  (ff_cold). Three attempts, each in main and replica, on the schematic (34.3 mV there before):
+  attempt 1, the degeneration as three units instead of two: 41.0 mV, but M1's margin at ff fell
+  to 38.7 mV; attempt 2, a divider of k 0.607 (the three lower units 2.5 um long instead of 2.4):
+  39.2 mV, VPOST only 2.7 mV lower, M1's margins 7 to 8 mV lower at every corner; attempt 3, the
+  post-amplifier's units 27 um wide instead of 22.5: 36.7 mV, VPOST 8 mV higher. None adopted;
+  listed under the pending key crossings with the extracted figure.
 
 ## Drawn core
 
