@@ -76,7 +76,7 @@ XMCP4_8 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=
 * START-UP
 * The pull-up is gated by PD itself, so nothing stands in power-down. The injector
 * sinks from VP to VSS: returning it to VN instead locks VN and VP together near 0.6 V at ss.
-XMSUP X PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, about 1 uA
+XMSUP X PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, about 1.4 uA at tt
 XMSDET X VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls X low once the core runs, carrying the pull-up's 1.4 uA
 XMSINJ VP X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; injector, pulls the pfet gates
 XMSCLR X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,9 +1,9 @@
 .subckt gl_postamp VDD VSS TOUT VPOST PD PDB NB VTUNE PG
 
 * POST-AMPLIFIER
-* The switch's on-resistance (about 80 Ohm at tt) is part of the degeneration. L = 0.25 keeps its
+* The switch's on-resistance (about 90 Ohm at tt) is part of the degeneration. L = 0.25 keeps its
 * leakage in power-down near 0.1 nA at ff, 85 C, where L = 0.15 leaks about 0.4 uA.
-XMSWA SW PD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; about 80 Ohm on at tt
+XMSWA SW PD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; the four about 90 Ohm on at tt
 XMSWB SW PD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMSWC SW PD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMSWD SW PD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58

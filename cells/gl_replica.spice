@@ -183,8 +183,8 @@ XMRDP RDY NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218
 XMRCL VLSO RDY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOOP CAPACITOR
-* One node carries the loop's only slow pole and drives VLS: 5 to 8 pF (estimated from the gate
-* area) keeps its kT/C noise on the level-shift gates under 30 uV. VLSO runs from 0.13 V (ss) to
+* One node carries the loop's only slow pole and drives VLS: 4.7 (ss) to 6.4 pF (tt) by the .op's
+* gate capacitance keeps its kT/C noise on the level-shift gates under 30 uV. VLSO runs from 0.13 V (ss) to
 * 1.23 V (ff), so half the gate area goes to each rail and one half is always in inversion.
 XCCNA VSS VLSO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCCNB VSS VLSO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -199,13 +199,13 @@ XCCPE VDD VLSO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40
 
 * LINE FILTERS, OUTSIDE THE LOOP
 * Inside the loop's bandwidth (tens of MHz) the replica's own noise moves VLS N-fold. The main
-* TIA's source gates take VLS through an RC near 7 MHz (with their own 0.4 pF) that the loop does
+* TIA's source gates take VLS through an RC near 8 MHz (with their own 0.2 pF) that the loop does
 * not see; the loop's node stays VLSO. PG, which carries the I_Y reference's noise to both
 * mirrors, gets a gate capacitor to VDD. Both cost wake time: 9 kOhm and 2 pF hold the noise at
 * fast transistors, low passives, 1.62 V and 85 C under its limit with the least wake added.
 XRVF VLSO VLSF VSS sky130_fd_pr__res_high_po w=0.35 l=8.55 ; about 9 kOhm
 XCVF VLSF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF (MIM, 2 fF/um2), linear over VLS's 0.1 to 1.3 V
-XCPGA VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; four 0.5 pF units, V_SG near 0.9 V
+XCPGA VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; four units, 0.35 pF each at V_SG 1.05 (ff) to 1.21 V (ss)
 XCPGB VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCPGC VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCPGD VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -60,7 +60,7 @@ XRPD5 rpd4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 * LEVEL SHIFT
 * The replica loop sets VLS so that the net current into IIN runs from about +100 uA (ss) to
 * -31 uA (ff), +40 uA at tt. Both halves are degenerated for noise, about 4kT/R each.
-XMLSA IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 ; own well at LS: its |Vt| reaches 1.08 V at ss
+XMLSA IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 ; own well at LS: its |Vt| reaches 1.12 V at ss
 XMLSB IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMLSC IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMLSD IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58

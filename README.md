@@ -27,9 +27,9 @@ The DC point is held at every corner by a replica loop. A level shift at IIN (a 
 NMOS sink from NB and a degenerated PMOS source from VLS) moves TOUT to where the post-amp needs it.
 gl_replica copies the TIA's DC path and the whole post-amp at a quarter of their size, from the
 same single-finger units, and holds its own M2's current at 1.6 NB units by integrating the error
-on its loop node (5 to 8 pF, estimated from its gate area). The main TIA's source gates take that
-node through 9 kOhm and a 2 pF MIM capacitor outside the loop, and the I_Y mirror line PG carries
-2 pF to VDD, so that less of the replica's and the reference's noise reaches the input. In
+on its loop node (4.7 to 6.4 pF of gate capacitance in the wake bench's .op at ss, tt and ff).
+The main TIA's source gates take that node through 9 kOhm and a 2 pF MIM capacitor outside the
+loop, and the I_Y mirror line PG carries about 1.4 pF of gate capacitance to VDD, so that less of the replica's and the reference's noise reaches the input. In
 power-down VLS rests at VSS and both level-shift sources are switched off; at wake a level
 detector on NB releases VLS, and the replica's own excess current slews it up.
 

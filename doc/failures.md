@@ -127,9 +127,10 @@ the crossing's corner header in front (scratch decks).
   runner now drops the body's supply line.
 - **Noise 128.9 nA at fast transistors, low passives, 1.62 V, 85 C.** Above the 120 nA limit,
   with the replica at 42 % of it: inside the replica loop's bandwidth (tens of MHz) the replica's
-  own noise moves VLS N-fold. Attempt 1: a 2 pF gate capacitor on PG, which carries the I_Y
-  reference's noise to both mirrors: 126.6 nA (schematic), no wake cost; 10 pF took ss_hot's wake
-  to 493 ns. Attempt 2: an RC between the loop's node and the main TIA's source gates, outside the
+  own noise moves VLS N-fold. Attempt 1: a gate capacitor on PG, which carries the I_Y
+  reference's noise to both mirrors (four 10/6 PMOS units: 2 pF by gate area, about 1.4 pF in the
+  model's .op): 126.6 nA (schematic), no wake cost; 10 pF by gate area took ss_hot's wake to
+  493 ns. Attempt 2: an RC between the loop's node and the main TIA's source gates, outside the
   loop, with the PG capacitor: 16 kOhm and 1 pF gave 120.6 nA (schematic, ideal R and C); 12 kOhm
   and 1.5 pF (kit devices) 119.9 nA (extracted), with every wake 40 to 70 ns longer. Attempt 3: the NB line filter at half its
   resistance and 3.25 times its capacitance, with a four-unit reference: 113.0 nA, but wake 402 ns

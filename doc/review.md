@@ -15,8 +15,8 @@ The CI run's row figures are in the README.
 | DR3 | pd_current row at ff; fault no_series_switch | 0.055 uA at ff, CI run; the fault now shorts the switch in the drawn layout and the schematic alike and gives 2544 uA (wake bench at ff on a patched copy) |
 | DR4 | wake bench `bias_start_ns`; faults no_startup and no_startup_powerup | bias starts in 63 (ff_cold) to 97 ns (ss_hot), CI run's wake logs; both faults caught in the CI run |
 | DR5 | wake bench `vtune_na`; ac at VTUNE low, nominal and high | VTUNE pin current 0 nA (the models carry no gate leakage); the VTUNE sweep for the datasheet is not run yet |
-| DR6 | pytest dead start, cut file, never-settling ramp | pass (76 tests) |
-| DR7 | wake rows; noise bench `ils_share_pct`, `replica_share_pct` | no wake pulse; the loop node (5 to 8 pF, estimated) is the loop's one slow pole, and the main TIA's source gates take it through 9 kOhm and 2 pF outside the loop; ils share (sink and source) 10.1 (ff) to 27.4 % (ss), CI run's noise logs |
+| DR6 | pytest dead start, cut file, never-settling ramp | pass (85 tests in the CI run) |
+| DR7 | wake rows; noise bench `ils_share_pct`, `replica_share_pct` | no wake pulse; the loop node (4.7 to 6.4 pF, gate capacitance in the .op at ss, tt and ff) is the loop's one slow pole, and the main TIA's source gates take it through 9 kOhm and 2 pF outside the loop; ils share (sink and source) 10.1 (ff) to 27.4 % (ss), CI run's noise logs |
 | DR8 | noise bench `buffer_share_pct`; noise row | buffer 0.7 (ss) to 1.3 % (ff), CI run's noise logs; the bias lines' noise was cut by building the beta-multiplier core as eight cores (Design failures, DC window) |
 | DR9 | peaking row, 30 samples at every corner | 0.21 dB at the highest of the 150 samples (ff_cold), CI run |
 | DR10 | sequencer bench | not built yet (pending key gl_seq) |
