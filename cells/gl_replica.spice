@@ -184,8 +184,9 @@ XMRCL VLSO RDY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 
 * LOOP CAPACITOR
 * One node carries the loop's only slow pole and drives VLS: 4.7 (ss) to 6.4 pF (tt) by the .op's
-* gate capacitance keeps its kT/C noise on the level-shift gates under 30 uV. VLSO runs from 0.13 V (ss) to
-* 1.23 V (ff), so half the gate area goes to each rail and one half is always in inversion.
+* gate capacitance keeps its kT/C noise on the level-shift gates under 30 uV. VLSO runs from
+* 0.13 V (ss) to 1.23 V (ff), so half the gate area goes to each rail and one half is always in
+* inversion.
 XCCNA VSS VLSO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCCNB VSS VLSO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCCNC VSS VLSO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -117,8 +117,13 @@ such element is in the cells or benches.
 
 ## Crossings
 
-The crossings were run once outside CI: each bench's own deck at tt, from its run folder, with
-the crossing's corner header in front (scratch decks).
+The crossings were run once outside CI. Slow transistors with high passives at 1.98 V and -40 C
+is the ss corner at another supply, so signoff runs it (`signoff sim signoff/gleam-link.toml BENCH
+--corner ss --at vdd=1.98`). Slow transistors with low passives at 1.62 V and -40 C is no corner
+with another supply or temperature: it runs as the ss run folder's own deck (extracted core) with
+the low resistor and capacitor model files in place of the high ones, and the bench's post step
+on its output (scratch runner). The figures below and on the pending list are from those runs of
+the last revision; the first runs used a tt deck with the crossing's header in front.
 
 - **Crossings at the wrong supply.** The first crossing runs took the bench body from a tt run
   folder, which sets `.param vdd=1.8` after the header, so every crossing ran at 1.8 V: the noise
@@ -149,6 +154,10 @@ the crossing's corner header in front (scratch decks).
   39.2 mV, VPOST only 2.7 mV lower, M1's margins 7 to 8 mV lower at every corner; attempt 3, the
   post-amplifier's units 27 um wide instead of 22.5: 36.7 mV, VPOST 8 mV higher. None adopted;
   listed under the pending key crossings with the extracted figure.
+- **A stale crossing figure.** The review status gave M1's margin at slow transistors, low
+  passives, 1.62 V, -40 C as 62.9 mV, from an earlier run that this revision does not reproduce;
+  the rerun of the wake bench described above gives 104.3 mV, and the other crossing figures on
+  the pending list were replaced by the reruns' figures (noise 76.4 nA, not 76.5, and the like).
 
 ## Drawn core
 
@@ -207,11 +216,15 @@ the crossing's corner header in front (scratch decks).
   caught (CI run of e0794f5). The patch now takes SW onto VDD in the schematic and, with a
   local-interconnect strap across the switch's first finger, in the layout too; the patched cell
   still matches, and the power-down current reads 2544 uA at ff.
+- **Fault patches on comment lines.** Bringing the series switch's and the start-up pull-up's
+  comments to the .op (about 90 Ohm, 1.4 uA) broke the no_series_switch and no_startup patches,
+  whose context holds those lines (`git apply --check` failed). Both were regenerated from
+  patched copies carrying the new comments; all four fault patches apply.
 - **Noise groups after extraction.** Extraction renumbers the drawn devices, so the noise
   bench's share groups by device name found nothing. They are now nets (`xtia/RFI`,
   `xtia/LS`), resolved in each run's own netlist. The old level-shift pattern `xtia.xmls` had
-  also matched XMLS, the 19th unit of the TIA's load: the level-shift share at tt is 17.35 %, not
-  17.40 %.
+  also matched XMLS, the 19th unit of the TIA's load: at that revision the level-shift share at
+  tt was 17.35 %, not 17.40 %.
 
 ## Open hazard
 

@@ -11,8 +11,8 @@ The CI run's row figures are in the README.
 | case | guarded by | latest result |
 |---|---|---|
 | DR1 | ac bench `post_gain`, `shelf_db`; rows zt, noise | zt 70.3 to 77.1 dBOhm over the 150 ac runs; noise 76.0 (ss) to 105.2 nA (ff), CI run |
-| DR2 | wake bench `m1_sat_mv`; project row m1_saturation | 78.7 (ff_cold) to 95.7 mV (ss_hot), CI run; 62.9 mV at slow transistors, low passives, 1.62 V, -40 C (crossing, once outside CI) |
-| DR3 | pd_current row at ff; fault no_series_switch | 0.055 uA at ff, CI run; the fault now shorts the switch in the drawn layout and the schematic alike and gives 2544 uA (wake bench at ff on a patched copy) |
+| DR2 | wake bench `m1_sat_mv`; project row m1_saturation | 78.7 (ff_cold) to 95.7 mV (ss_hot), CI run; 104.3 mV at slow transistors, low passives, 1.62 V, -40 C (crossing, once outside CI: the ss wake deck with low passives) |
+| DR3 | pd_current row at ff; fault no_series_switch | 0.055 uA at ff, CI run; the fault now shorts the switch in the drawn layout and the schematic alike and is caught at 2543.6 uA at ff (the CI run's fault run) |
 | DR4 | wake bench `bias_start_ns`; faults no_startup and no_startup_powerup | bias starts in 63 (ff_cold) to 97 ns (ss_hot), CI run's wake logs; both faults caught in the CI run |
 | DR5 | wake bench `vtune_na`; ac at VTUNE low, nominal and high | VTUNE pin current 0 nA (the models carry no gate leakage); the VTUNE sweep for the datasheet is not run yet |
 | DR6 | pytest dead start, cut file, never-settling ramp | pass (85 tests in the CI run) |
@@ -34,7 +34,7 @@ The CI run's row figures are in the README.
 | R1 | project row rewake, PD high 5, 40 and 150 ns | see DR18 |
 | R2 | replica loop stability figure | replica_pm_deg, project row replica_pm (DR15) |
 | R3 | Icarus case starting with PD low | not built yet (pending key gl_seq) |
-| R4 | the crossings, once outside CI; project row noise_crossing | noise at fast transistors, low passives, 1.62 V, 85 C: 119.35 nA, now a row (CI run). Slow transistors, low passives, 1.62 V, -40 C: the post-amplifier's margin is 38.9 mV (pending key crossings). Slow transistors, high passives, 1.98 V, -40 C: every figure holds. The first crossing runs were at 1.8 V (Design failures, Crossings) |
+| R4 | the crossings, once outside CI; project row noise_crossing | noise at fast transistors, low passives, 1.62 V, 85 C: 119.35 nA, now a row (CI run). Slow transistors, low passives, 1.62 V, -40 C: the post-amplifier's margin is 38.9 mV (pending key crossings). Slow transistors, high passives, 1.98 V, -40 C: every figure holds (`--corner ss --at vdd=1.98`). The first crossing runs were at 1.8 V (Design failures, Crossings) |
 
 Not covered by any case: the gyrator's own M1-M2 loop has no loop-gain figure (its break point,
 M2's gate, lies inside the drawn gl_postamp); peaking and the transients are its only evidence.
