@@ -58,8 +58,13 @@ extract: draw
 plot: draw
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/plot.py layout/core.png $(CORE:%=build/layout/%.gds)
 
+# LOGIC
+# the sequencer's self-checking bench and reset test in Icarus; prints failures and unknown_outputs
+seq:
+	sh benches/seq.sh
+
 # NOT BUILT YET
 model eye:
 	@echo "make $@: the Python model and its eye are not built yet (listed in signoff/pending)" >&2; exit 2
-flow seq:
+flow:
 	@echo "make $@: the sequencer gl_seq and its flow are not built yet (listed in signoff/pending)" >&2; exit 2
