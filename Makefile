@@ -61,5 +61,10 @@ plot: draw
 # NOT BUILT YET
 model eye:
 	@echo "make $@: the Python model and its eye are not built yet (listed in signoff/pending)" >&2; exit 2
-flow seq:
+seq:
 	@echo "make $@: the sequencer gl_seq and its flow are not built yet (listed in signoff/pending)" >&2; exit 2
+
+# THE SEQUENCER'S FLOW
+# gl_seq through the stock OpenROAD flow on sky130hd, in build/flow; prints its three figures
+flow:
+	sh flow/run.sh
