@@ -63,8 +63,16 @@ plot: draw
 seq:
 	sh benches/seq.sh
 
-# NOT BUILT YET
-model eye:
-	@echo "make $@: the Python model and its eye are not built yet (listed in signoff/pending)" >&2; exit 2
+# THE MODEL
+# make model CORNER=ss fits the model from that corner's block runs and prints its figures;
+# make eye draws its PRBS7 eye at 400 Mb/s from that run, into doc/img/model_eye.png.
+model: corner-check $(GDS)
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 $(AT)
+
+eye: model
+	$(PYTHON) -m gleam.eye build/signoff/gleam-link.sim.model/spec/model/$(CORNER) doc/img/model_eye.png
+
+# THE SEQUENCER'S FLOW
+# gl_seq through the stock OpenROAD flow on sky130hd, in build/flow; prints its three figures
 flow:
-	@echo "make $@: the sequencer gl_seq and its flow are not built yet (listed in signoff/pending)" >&2; exit 2
+	sh flow/run.sh
