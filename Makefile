@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE := gl_tia gl_postamp
 GDS := $(CORE:%=build/layout/%.gds)
 
-.PHONY: sim ac noise wake rewake powerup stb test pytest signoff model eye layout draw extract plot flow seq corner-check
+.PHONY: sim ac noise wake rewake powerup stb test pytest signoff model eye layout draw extract plot curves flow seq corner-check
 
 # BENCHES
 # Every bench simulates the drawn core, so a missing or older GDS is drawn first.
@@ -57,6 +57,10 @@ extract: draw
 # the layout plot beside the README, from the drawn GDS (KLayout's Python)
 plot: draw
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/plot.py layout/core.png $(CORE:%=build/layout/%.gds)
+
+# the datasheet's curves in doc/img/, from one run of each bench at tt (build/curves/ keeps their raw files)
+curves: draw
+	$(PYTHON) doc/curves.py
 
 # NOT BUILT YET
 model eye:
