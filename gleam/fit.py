@@ -585,6 +585,7 @@ def figures(p, reference, nfreq, spectra):
         "tia_q": q,
         "gyrator_zero_mhz": zero / 1e6,
         "gyrator_shelf": shelf,
+        "zero_ratio": zero / f0,
         "buffer_pole_mhz": model.buffer_pole(p) / 1e6,
         "dc_out_v": dc_model,
         "dc_error_mv": 1e3 * abs(dc_model - reference["out"]),
