@@ -9,8 +9,8 @@ $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_TEMP) or by hand with --header, --ne
    compared with.
 2. blocks.sp, each block alone with its ports held at those voltages: the .op of its devices
    (found by the nets they touch, so schematic and extracted cells read alike) gives g_m, g_ds and
-   the currents; two AC runs give the y-parameters from which the conductances and capacitances
-   are taken (1 kHz and 100 MHz).
+   the currents; AC runs that drive each kind of port in turn (IIN, TOUT, VPOST, OUT, NB, PB), at
+   1 kHz and at 100 MHz, give each block's admittance matrix, G from the first, C from the second.
 3. noise.sp, the blocks alone again, each output free and loaded as in the receiver: the output
    noise of the post-amplifier, the buffer, the replica's VLS line and the bias lines.
 

@@ -1,48 +1,58 @@
 """The gleam-link model: the receiver's small-signal response, noise, eye and DC error as equations.
 
-Each block is a few lumped parameters; the receiver is their cascade, solved at each frequency.
+The receiver is six nodes, IIN, TOUT, VPOST, OUT and the bias lines NB and PB, and each block is
+an admittance on its own ports, entry by entry a conductance and a capacitance, y_ij = G_ij +
+s C_ij, taken from its block run (1 kHz for G, 100 MHz for C). The bias lines are nodes because
+above their filters' corners (4 to 12 MHz) the blocks' gate-drain capacitances move them, and the
+devices they bias then feed the signal back: each stage loses a few tenths of a dB there. The
+receiver's response is the nodal solution Y(s) V = I with the photocurrent at IIN.
 
-TIA (gl_tia, a shunt-feedback common-source stage), as a two-port between IIN and TOUT:
+TIA (gl_tia, a shunt-feedback common-source stage), between IIN and TOUT:
     y11 = G_f + s (C_in + C_f)        y12 = -(G_f + s C_f)
     y21 = g_m - G_f - s C_f           y22 = g_o + G_f + s (C_o + C_f)
-With the photodiode's admittance Y_s and the post-amplifier's input at TOUT the denominator is a
-quadratic a2 s^2 + a1 s + a0, so f0 = sqrt(a0 / a2) / 2 pi and Q = sqrt(a0 a2) / a1.
+With the photodiode's capacitance C_pd and the post-amplifier's input C_ip at TOUT (and the bias
+lines held) the denominator is a2 s^2 + a1 s + a0 with
+    (s (C_T + C_f) + G_f) (s (C_L + C_f) + g_o + G_f) + (G_f + s C_f) (g_m - G_f - s C_f),
+C_T = C_pd + C_in + wire, C_L = C_o + C_ip, so f0 = sqrt(a0 / a2) / 2 pi and Q = sqrt(a0 a2) / a1.
 
-Post-amplifier (gl_postamp, a degenerated PMOS common-source stage, its body on VDD), from TOUT
-to VPOST:
-    y11 = s (C_ip + C_fp)     y12 = -s C_fp     y21 = g_mp / (1 + (g_mp + g_mbp + g_dsp) R_s) - s C_fp
-    y22 = G_a + s C_a + Y_g(s)
-Its load is the gyrator: M1 (gate at k VPOST) sinks k g_m1 VPOST from Y, Y's own admittance is
-G_Y + s C_Y (R_Y in parallel with the devices' output conductance, and C_Y), and M2 (a follower
-from Y, its well on VPOST) draws g_m2 (VPOST - Y). So
+Post-amplifier (gl_postamp), ports TOUT, VPOST, NB and PB (the replica on its PG line, as in
+the receiver). Its VPOST entry holds the gyrator apart: M1 (gate at k VPOST) sinks k g_m1 VPOST
+from Y, Y's own admittance is G_Y + s C_Y (R_Y with the devices' output conductance, and C_Y),
+and M2 (a follower from Y, its well on VPOST) draws g_m2 (VPOST - Y). So
     Y_g(s) = g_m2 (1 + k g_m1 R_Y / (1 + s R_Y C_Y)),   R_Y = 1 / G_Y,
 an admittance that falls from g_m2 (1 + k g_m1 R_Y) to g_m2: the shelf 1 + k g_m1 R_Y, with its
 zero at 1 / (2 pi R_Y C_Y) and its pole at the shelf times that.
 
-Buffer (gl_buffer, an lvt source follower into the next stage): A_b(s) = g_mb / (G_b + s C_b),
-with C_b the output node's whole capacitance (the 200 fF load with it); the pole is G_b / 2 pi C_b.
+Buffer (gl_buffer, an lvt source follower), ports VPOST, OUT and NB, into the next stage's
+200 fF: its output pole is G_b / 2 pi C_b, G_b its OUT conductance (g_m + g_mb + g_ds of the
+follower and the tail) and C_b all of OUT's capacitance. gl_bias gives NB and PB their own
+admittance to ground.
 
-Input-referred noise density (A^2/Hz, at temperature T):
-    Rf                4 k T G_f
-    input device      4 k T gamma g_m |Y_ii / y21|^2      (a current at TOUT referred back)
-    TIA load          4 k T gamma g_mL |Y_ii / y21|^2
-    TIA pull-down     4 k T G_pd |Y_ii / y21|^2
-    level shift       4 k T (gamma g_m + g_m^2 R) / (1 + g_m R)^2, source and sink, at IIN
-    replica           S_VLS |g_m,ls / (1 + g_m,ls R_ls)|^2  (VLS's noise from the replica's run)
-    bias lines        S_NB |g_m,sk / (1 + g_m,sk R_sk)|^2 + S_PB g_mL^2 |Y_ii / y21|^2
-    the rest          S_VPOST / |Z_VPOST|^2 + S_OUT / |Z_t|^2  (post-amp and buffer runs)
-where Y_ii is the input node's whole admittance with the photodiode, and gamma is 1, the
-short-channel value for the L = 0.15 um devices of the TIA (an assumption of the model, not fitted).
+Input-referred noise density (A^2/Hz, at temperature T). A noise current injected at node X
+reaches OUT through Z = Y^-1 as Z[OUT, X]; it is referred to the input by Z[OUT, X] over the
+photocurrent's own transfer:
+    Rf                4 k T G_f at IIN
+    input device      4 k T gamma g_m at TOUT
+    TIA load          4 k T gamma g_mL at TOUT
+    TIA pull-down     4 k T G_pd at TOUT
+    level shift       4 k T (gamma g_m + g_m^2 R) / (1 + g_m R)^2 at IIN, for the degenerated
+                      source and sink each
+    replica           S_VLS |g_m,ls / (1 + g_m,ls R_ls)|^2 at IIN (VLS's noise, replica run)
+    bias lines        S_NB |Y_NB|^2 at NB and S_PB |Y_PB|^2 at PB (gl_bias alone, Norton form)
+    the rest          S_VPOST |Y_VPOST|^2 at VPOST and S_OUT |Y_OUT|^2 at OUT (the post-amp and
+                      buffer runs, each with its input held, as Norton currents)
+where gamma is 1, the short-channel value for the L = 0.15 um devices of the TIA (an assumption
+of the model, not fitted).
 
 DC error: VPOST settles where M1 carries its current, VPOST = V_GS1 / k, and OUT = VPOST - V_GS,b,
-with k the divider's ratio of its resistor units, and V_GS1 and V_GS,b as each block's .op gives
-them at its own current: the error says how far the two devices alone explain the dark level.
-The untrimmed offset is an estimate from the kit's threshold mismatch of the two devices that set
-that level: sigma_OUT^2 = (A_b sigma_Vt1 / k)^2 + sigma_Vtb^2 (M1's four units drawn apart, the
-follower as one device); the other devices' mismatch is left out and the transistors' own figure is
-the wake row's sigma over 30 samples.
+with k the divider's ratio of its resistor units and the two V_GS from the .op: the error says
+how far the divider's ratio of units alone explains the dark level. The untrimmed offset is an
+estimate from the kit's threshold mismatch of the two devices that set that level:
+sigma_OUT^2 = (A_b sigma_Vt1 / k)^2 + sigma_Vtb^2 (M1's four units drawn apart, the follower as
+one device); the other devices' mismatch is left out, and the transistors' own figure is the wake
+row's sigma over 30 samples.
 
-The parameters come from block runs at the corner in hand (gleam/blockruns.py); this file only
+The parameters come from block runs at the corner in hand (gleam/fit.py); this file only
 computes with them.
 """
 
