@@ -1,4 +1,4 @@
-gleam-link noise: input-referred noise current, 10 kHz to 250 MHz
+gleam-link noise: input-referred noise current, 10 kHz to 250 MHz (swept to 300 MHz)
 .include cells/gl_rx.spice
 .include benches/supply.spice
 .include benches/common.spice
@@ -8,7 +8,7 @@ xdut vdd 0 iin out pd vtune gl_rx
 
 * The summary flag keeps each device's spectrum, for the share figures.
 .control
-noise v(out) ipd dec 100 10k 250meg 1
+noise v(out) ipd dec 100 10k 300meg 1
 setplot noise1
 write noise.raw all
 .endc

@@ -147,13 +147,12 @@ def input_noise():
     command, line, printed, started = run_bench("noise")
     folder = keep("noise", None, ["noise.raw"], started, "noise")
     plot = raw.plot_named(raw.read(os.path.join(folder, "noise.raw")), "Noise Spectral")
-    covers(plot.scale, 10e3, 245e6, "the noise sweep")
+    covers(plot.scale, 10e3, 250e6, "the noise sweep")
     density = plot.find("inoise_spectrum") * 1e12
     total = figure(printed, "in_rms_na")
     fig, ax = plt.subplots(figsize=SIZE)
     ax.loglog(plot.scale, density,
-              label=f"{total:.1f} nA rms integrated, 10 kHz to {plot.scale[-1] / 1e6:.1f} MHz "
-                    "(the sweep's last point below 250 MHz)")
+              label=f"{total:.1f} nA rms integrated, 10 kHz to 250 MHz")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input noise (pA/sqrt(Hz))")
     ax.set_title(f"Input-referred noise current density, {CORNER_WORDS}", fontsize=10)

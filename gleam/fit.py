@@ -32,13 +32,14 @@ import sys
 import numpy as np
 
 from gleam import model, netlist, raw
-from gleam.measure import MeasureError, bandwidth, level_db, peaking
+from gleam.measure import MeasureError, band_power, bandwidth, level_db, peaking
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_LOW = 1e3          # conductances are read here
 F_CAP = 100e6        # capacitances are read here
 DC_TOLERANCE = 0.02  # V: a free block's DC point must match the receiver's this closely
 NOISE_STOP = 250e6   # the specification's noise band
+BIAS_LIVE = 0.4      # V: NB below this is the beta multiplier's zero-current state
 EYE_BITS_PER_S = 400e6
 EYE_PP = 10e-6
 EYE_EDGE = 200e-12
@@ -95,7 +96,7 @@ op
 write receiver_op.raw {saved}
 ac dec 40 1k 10g
 write receiver_ac.raw v(out) v(xdut.tout) v(xdut.vpost)
-noise v(out) ipd dec 40 10k {NOISE_STOP:g}
+noise v(out) ipd dec 40 10k 300meg
 setplot noise1
 write receiver_noise.raw inoise_spectrum
 .endc
@@ -337,6 +338,10 @@ def fit(folder, header, cells_path, temp):
     run_ngspice(folder, "receiver.sp", receiver_deck(header, cells_path))
     op_plot = raw.read(os.path.join(folder, "receiver_op.raw"))[-1]
     op = {name: float(np.real(op_plot.find(f"v({name})")[0])) for name in RECEIVER_NODES}
+    # a failed .op can leave the beta multiplier in its zero-current state (Design failures,
+    # Open hazard): a dead receiver gives nothing to compare the model with
+    if not op["xdut.nb"] >= BIAS_LIVE:
+        raise FitError(f"the receiver's .op found NB at {op['xdut.nb']:.3f} V: its bias is dead")
     ac_plot = raw.plot_named(raw.read(os.path.join(folder, "receiver_ac.raw")), "AC")
     freq = np.real(ac_plot.scale)
     zt_transistors = ac_plot.find("v(out)")
@@ -553,8 +558,8 @@ def figures(p, reference, nfreq, spectra):
     parts = model.noise_density(nfreq, p, spectra)
     total = sum(parts.values())
     noise_model = model.integrate(nfreq, total, NOISE_STOP) * 1e9
-    noise_transistors = math.sqrt(float(np.trapezoid(reference["inoise"] ** 2,
-                                                     reference["noise_freq"]))) * 1e9
+    noise_transistors = math.sqrt(band_power(reference["noise_freq"], reference["inoise"] ** 2,
+                                             NOISE_STOP)) * 1e9
     out_sigma = math.sqrt(float(np.trapezoid(total * np.abs(model.transimpedance(nfreq, p)) ** 2,
                                              nfreq)))
 

@@ -156,14 +156,32 @@ def measure_ac(folder, reference_hz=1e6):
     return figures
 
 
+NOISE_BAND_HZ = 250e6
+
+
+def band_power(freq, density, stop=NOISE_BAND_HZ):
+    """Integral of a power density from the sweep's start to exactly `stop`.
+
+    The sweep must reach past `stop`; the density at `stop` is interpolated on log f, so that
+    a logarithmic grid whose last point below `stop` falls short of it loses nothing.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq[-1] < stop:
+        raise MeasureError(f"the noise sweep ends at {freq[-1]:g} Hz, short of {stop:g} Hz")
+    keep = freq < stop
+    edge = float(np.interp(np.log10(stop), np.log10(freq), density))
+    return float(np.trapezoid(np.append(density[keep], edge), np.append(freq[keep], stop)))
+
+
 def measure_noise(folder, groups):
     plots = raw.read(os.path.join(folder, "noise.raw"))
     spectra = raw.plot_named(plots, "Noise Spectral")
     freq = spectra.scale
     inoise = spectra.find("inoise_spectrum")
     onoise = spectra.find("onoise_spectrum")
-    in_rms = float(np.sqrt(np.trapezoid(inoise ** 2, freq)))
-    out_power = float(np.trapezoid(onoise ** 2, freq))
+    in_rms = float(np.sqrt(band_power(freq, inoise ** 2)))
+    out_power = band_power(freq, onoise ** 2)
     if out_power <= 0:
         raise MeasureError("the output noise is zero")
     figures = {"in_rms_na": in_rms * 1e9}
@@ -198,7 +216,7 @@ def measure_noise(folder, groups):
                                ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg", ".rs")):
                 continue
             if any(pattern.lower() in lower for pattern in patterns):
-                power += float(np.trapezoid(spectra.data[name] ** 2, freq))
+                power += band_power(freq, spectra.data[name] ** 2)
                 matched += 1
         if matched == 0:
             raise MeasureError(f"no noise source matches group '{label}' ({', '.join(selectors)})")

@@ -202,10 +202,13 @@ def noise_density(freq, p, spectra):
 
 
 def integrate(freq, density, stop):
-    """sqrt of the integral of a density from freq[0] to stop, trapezoids on the given grid."""
+    """sqrt of the integral of a density from freq[0] to exactly stop (the density at stop
+    interpolated on log f)."""
     freq = np.asarray(freq, dtype=float)
-    keep = freq <= stop * (1 + 1e-9)
-    return math.sqrt(float(np.trapezoid(np.asarray(density)[keep], freq[keep])))
+    density = np.asarray(density, dtype=float)
+    keep = freq < stop
+    edge = float(np.interp(np.log10(stop), np.log10(freq), density))
+    return math.sqrt(float(np.trapezoid(np.append(density[keep], edge), np.append(freq[keep], stop))))
 
 
 # EYE

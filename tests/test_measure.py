@@ -277,3 +277,15 @@ def test_ngspice_raw_file(tmp_path, filetype):
 def test_command_line_fails_on_missing_input(tmp_path, capsys):
     assert measure.main(["ac", "--dir", str(tmp_path)]) == 1
     assert "cannot read raw file" in capsys.readouterr().err
+
+
+def test_noise_band_ends_at_250_mhz_exactly():
+    """A flat density integrates to its level times the band, however the grid falls."""
+    freq = np.logspace(4, np.log10(300e6), 449)
+    assert measure.band_power(freq, np.full(len(freq), 2.0)) == pytest.approx(2.0 * (250e6 - 1e4))
+
+
+def test_noise_sweep_short_of_the_band_fails():
+    freq = np.logspace(4, np.log10(245.5e6), 441)
+    with pytest.raises(measure.MeasureError, match="short of"):
+        measure.band_power(freq, np.ones(len(freq)))

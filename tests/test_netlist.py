@@ -79,7 +79,7 @@ def test_a_selector_that_finds_nothing_fails(selector):
 def test_noise_group_by_net_without_the_run_netlist_fails(tmp_path):
     from tests.cases.rawgen import write_raw
     import numpy as np
-    freq = np.logspace(4, 8, 5)
+    freq = np.logspace(4, 8.5, 5)
     ones = np.ones_like(freq)
     write_raw(tmp_path / "noise.raw", "Noise Spectral Density Curves",
               ["frequency", "inoise_spectrum", "onoise_spectrum",

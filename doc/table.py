@@ -1,0 +1,159 @@
+"""Print the datasheet's results tables from a sign-off run: `python3 doc/table.py [BUILD]`.
+
+BUILD is the folder that `signoff run` filled (default build/signoff). The tables come from
+gleam-link/spec/values.csv, core/spec/values.csv and the model bench's printed figures in
+gleam-link/spec/model/CORNER/command.log. Rows with mismatch samples give the worst sample at each
+corner (the lowest for a lower limit, the highest for an upper one). Every figure names what it
+was computed on: the transistors (gl_tia and gl_postamp extracted from their layout, the other
+cells as schematics), the model fitted from them, the RTL in Icarus or the routed sequencer.
+Fails on a missing file, row or corner.
+"""
+
+import csv
+import os
+import re
+import sys
+
+CORNERS = ["tt", "ss", "ss_hot", "ff", "ff_cold"]
+TRANSISTORS = "transistors"
+MODEL = "model"
+
+# row, what it is, limit as the specification or the project states it, sense, computed on
+ROWS = [
+    ("zt", "Transimpedance at 1 MHz (dBOhm), lowest of 30 samples", ">= 66", "min", TRANSISTORS),
+    ("bw", "-3 dB bandwidth (MHz), lowest of 30 samples", ">= 250", "min", TRANSISTORS),
+    ("bw_stretch", "-3 dB bandwidth at typical (MHz), stretch", ">= 350", "min", TRANSISTORS),
+    ("peaking", "Peaking (dB), highest of 30 samples", "<= 1.5", "max", TRANSISTORS),
+    ("noise", "Input noise to 250 MHz (nA rms)", "<= 120", "max", TRANSISTORS),
+    ("power", "Active power (mW)", "<= 6.5 at tt", "max", TRANSISTORS),
+    ("pd_current", "Power-down current (uA)", "<= 5 at ff", "max", TRANSISTORS),
+    ("wake", "Wake (ns), longest of 30 samples", "<= 400", "max", TRANSISTORS),
+    ("headroom", "VPOST, dark (V), lowest of 30 samples", ">= 0.9 at ss", "min", TRANSISTORS),
+    ("offset", "Output offset, sigma of 30 samples (mV)", "reported", "max", TRANSISTORS),
+    ("link", "Bit errors, PRBS7 400 Mb/s", "0", "max", TRANSISTORS),
+    ("link_mismatch", "Bit errors, 30 samples", "0 at tt", "max", TRANSISTORS),
+    ("tia_pm", "TIA loop phase margin (deg)", ">= 45", "min", TRANSISTORS),
+    ("replica_pm", "Replica loop phase margin (deg)", ">= 45", "min", TRANSISTORS),
+    ("startup", "Start-up after the supply ramp (ns)", "<= 400", "max", TRANSISTORS),
+    ("rewake", "Wake after PD high 5, 40 or 150 ns (ns), longest", "<= 400", "max", TRANSISTORS),
+    ("m1_saturation", "Gyrator M1 saturation margin (mV)", ">= 50", "min", TRANSISTORS),
+    ("post_saturation", "Post-amplifier saturation margin (mV)", ">= 50", "min", TRANSISTORS),
+    ("tail_saturation", "Buffer tail saturation margin (mV)", ">= 50", "min", TRANSISTORS),
+    ("noise_crossing", "Input noise at ff, 1.62 V, 85 C (nA rms)", "<= 120", "max", TRANSISTORS),
+    ("model_bw", "Model bandwidth against the transistors (%)", "<= 15", "max", MODEL),
+    ("eye", "Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch", ">= 60", "min", MODEL),
+    ("buffer_pole", "Buffer output pole with its load (MHz)", ">= 1500", "min", MODEL),
+]
+
+LOGIC = [
+    ("seq_failures", "Sequencer bench: failed checks", "0", "RTL, Icarus"),
+    ("seq_reset", "Sequencer reset test: unknown READY samples", "0", "RTL, Icarus"),
+    ("flow_violations", "Routed DRC and antenna violations", "0", "routed, OpenROAD"),
+    ("flow_setup", "Worst setup slack, slow and fast, 5 % derate (ns)", ">= 0", "routed, OpenSTA"),
+    ("flow_hold", "Worst hold slack, slow and fast, 5 % derate (ns)", ">= 0", "routed, OpenSTA"),
+]
+
+MODEL_FIGURES = [
+    ("model_bw_mhz", "Model bandwidth (MHz)"),
+    ("transistor_bw_mhz", "Transistors' bandwidth, same run (MHz)"),
+    ("model_peaking_db", "Model peaking (dB)"),
+    ("transistor_peaking_db", "Transistors' peaking, same run (dB)"),
+    ("model_noise_na", "Model input noise to 250 MHz (nA rms)"),
+    ("transistor_noise_na", "Transistors' input noise, same run (nA rms)"),
+    ("eye_noise_pct", "Model eye opening less 7 sigma of noise a side (%)"),
+    ("tia_f0_mhz", "TIA f0 (MHz)"),
+    ("tia_q", "TIA Q"),
+    ("gyrator_zero_mhz", "Gyrator zero (MHz)"),
+    ("gyrator_shelf", "Gyrator shelf"),
+    ("dc_out_v", "Dark OUT level (V)"),
+    ("offset_mv", "Offset estimate, M1 and follower thresholds (mV, 1 sigma)"),
+]
+
+
+def fail(message):
+    print(f"doc/table.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_values(path):
+    if not os.path.isfile(path):
+        fail(f"no {path}: run signoff first")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0].rstrip(",")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return values
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 1000:
+        return f"{value:.0f}"
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 1:
+        return f"{value:.2f}"
+    return f"{value:.3g}"
+
+
+def model_figures(folder):
+    figures = {}
+    for corner in CORNERS:
+        log = os.path.join(folder, corner, "command.log")
+        if not os.path.isfile(log):
+            fail(f"no {log}")
+        with open(log) as handle:
+            text = handle.read()
+        found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.M))
+        figures[corner] = {name: float(value) for name, value in found.items()}
+    return figures
+
+
+def main(argv):
+    build = argv[1] if len(argv) > 1 else os.path.join("build", "signoff")
+    values = read_values(os.path.join(build, "gleam-link", "spec", "values.csv"))
+    core = read_values(os.path.join(build, "core", "spec", "values.csv"))
+
+    print("| row | limit | on | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
+    for row, label, limit, sense, source in ROWS:
+        if row not in values:
+            fail(f"no row {row} in the gleam-link values")
+        pick = min if sense == "min" else max
+        cells = [number(pick(values[row][c])) if c in values[row] else "" for c in CORNERS]
+        print(f"| {label} | {limit} | {source} | " + " | ".join(cells) + " |")
+
+    print()
+    print("| row | limit | on | figure |")
+    print("|---|---|---|---|")
+    for row, label, limit, source in LOGIC:
+        if row not in values or "tt" not in values[row]:
+            fail(f"no row {row} in the gleam-link values")
+        print(f"| {label} | {limit} | {source} | {number(values[row]['tt'][0])} |")
+
+    print()
+    figures = model_figures(os.path.join(build, "gleam-link", "spec", "model"))
+    print("| model figure | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for name, label in MODEL_FIGURES:
+        missing = [c for c in CORNERS if name not in figures[c]]
+        if missing:
+            fail(f"the model bench printed no {name} at {', '.join(missing)}")
+        print(f"| {label} | " + " | ".join(number(figures[c][name]) for c in CORNERS) + " |")
+
+    print()
+    print("| drawn cell | area (um2) | its own row, extracted, at the five corners |")
+    print("|---|---|---|")
+    for cell, area, row, label in (("gl_tia", "tia_area", "tia_zt", "Zt into the post-amplifier, dBOhm"),
+                                   ("gl_postamp", "postamp_area", "post_gain", "gain at 1 MHz")):
+        if area not in core or row not in core:
+            fail(f"no {area} or {row} in the core values")
+        spread = [v for c in core[row].values() for v in c]
+        size = [v for c in core[area].values() for v in c][0]
+        print(f"| {cell} | {number(size)} | {label} {number(min(spread))} to {number(max(spread))} |")
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -226,6 +226,38 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   also matched XMLS, the 19th unit of the TIA's load: at that revision the level-shift share at
   tt was 17.35 %, not 17.40 %.
 
+## Measurement
+
+- **The noise band stopped short.** The noise bench swept `dec 100 10k 250meg`, whose last
+  point is 245.5 MHz, and integrated to that point: every noise figure before this revision
+  left out 245.5 to 250 MHz (found while drawing the noise curve). The sweep now runs to
+  300 MHz and the measurement integrates to exactly 250 MHz, the density at 250 MHz
+  interpolated on log f, and fails on a sweep that ends short of it. At ff the noise row went
+  from 105.23 to 105.75 nA and the noise_crossing row from 119.35 to 119.99 nA
+  (`signoff sim signoff/gleam-link.toml noise --corner ff --samples 0`): it still holds, by
+  0.013 nA.
+
+## Model
+
+- **Bias lines held ideal.** The model's first fit held every block's bias lines with ideal
+  sources. Its bandwidth came within 8 % of the transistors' at tt but 29.5 % above them at ff
+  and 17.9 % at ff_cold, with 0.8 dB of peaking where the transistors have 0.16 dB (model bench,
+  `signoff sim signoff/gleam-link.toml model --corner C --samples 0`). Cause: above the NB and
+  PB filters' corners (4 and 12 MHz) the gate-drain capacitances of the TIA's load, the sinks and
+  the buffer's tail move the lines, and each stage loses 0.2 to 0.7 dB between 1 and 600 MHz; on
+  a response that stays flat to near its corner, that moves the -3 dB point far. Fix: NB and PB
+  are nodes of the model, each block's admittance includes its bias ports, and gl_bias brings its
+  own output admittance; the error is now 1.2 % (tt) to 9.6 % (ff).
+- **The post-amplifier's degeneration.** A first equation, g_m / (1 + g_m R_s), put the
+  post-amplifier's transconductance 17 % above its block run (2.35 against 2.01 mS at tt) and the
+  model's Zt 1.3 dB high: the device's body sits on VDD, not on its source, so g_mb and g_ds
+  degenerate it too. The post-amplifier now enters the model through its measured admittance.
+- **A C_Y fault in the layout.** The first circuit fault meant for a model row halved C_Y by
+  drawing its two fingers at half width. The drawn post-amplifier then joined Y to VPOST (LVS:
+  net y unmatched), and the model bench found no post-amplifier device: a broken drawing, not a
+  slip that a model row judges. The fault now narrows the buffer's follower in its schematic
+  (narrow_follower), which the model's buffer_pole row catches.
+
 ## Open hazard
 
 - **Two operating points.** A scratch `.op` of the whole receiver (the cells with zero-volt
