@@ -198,9 +198,17 @@ op
 """
 
 
+# block noise runs: (file name, output node, the analysis's nominal input source)
+NOISE_RUNS = [("post", "po", "vpi"), ("buffer", "bo", "vbi"), ("replica", "rvlsf", "vrnb"),
+              ("nb", "gnb", "vgpd"), ("pb", "gpb", "vgpd")]
+
+
 def noise_deck(header, cells, op, c_vpost, c_load):
     v = op
-    sweep = "dec 40 10k 10g"
+    # each noise analysis leaves a spectrum plot and a total plot: noise1 and noise2, noise3 ...
+    runs = "\n".join(f"noise v({node}) {source} dec 40 10k 10g\nsetplot noise{2 * index + 1}\n"
+                     f"write noise_{name}.raw onoise_spectrum"
+                     for index, (name, node, source) in enumerate(NOISE_RUNS))
     return f"""gleam-link model: the output noise of each block alone, its output free and loaded
 {includes(header, cells)}
 vpd pd 0 0
@@ -225,21 +233,7 @@ xbias vdd 0 gpd pdb gnb gpb gl_bias
 .control
 op
 print v(po) v(rvlsf) v(gnb) v(gpb)
-noise v(po) vpi {sweep}
-setplot noise1
-write noise_post.raw onoise_spectrum
-noise v(bo) vbi {sweep}
-setplot noise3
-write noise_buffer.raw onoise_spectrum
-noise v(rvlsf) vrnb {sweep}
-setplot noise5
-write noise_replica.raw onoise_spectrum
-noise v(gnb) vgpd {sweep}
-setplot noise7
-write noise_nb.raw onoise_spectrum
-noise v(gpb) vgpd {sweep}
-setplot noise9
-write noise_pb.raw onoise_spectrum
+{runs}
 .endc
 .end
 """

@@ -196,6 +196,18 @@ module tb_gl_seq #(
   endtask
 
   // READY must be low 1 ns after PD or POR rose (with CLK running or not)
+  // PD high with a new COUNT, released at a phase, READY at its exact edge, then held
+  task automatic count_case(input logic [7:0] value, input int release_ps, input int hold,
+                            input string label);
+    at_phase(1, 4000);
+    PD = 1'b1;
+    count_in = value;
+    at_phase(2, release_ps);
+    PD = 1'b0;
+    expect_rise(label);
+    hold_high(hold, label);
+  endtask
+
   task automatic expect_fall(input string label);
     #1.0;
     check(READY === 1'b0, $sformatf("%s: READY = %b 1 ns after PD or POR rose", label, READY));
@@ -340,27 +352,9 @@ module tb_gl_seq #(
     expect_rise("CLK resumed after a PD pulse during the count with CLK stopped");
 
     // DR10: COUNT = 0 and COUNT = 255, READY at its exact edge, then held (no wrap)
-    at_phase(1, 4000);
-    PD = 1'b1;
-    count_in = 8'd0;
-    at_phase(2, 5500);
-    PD = 1'b0;
-    expect_rise("COUNT = 0");
-    hold_high(300, "COUNT = 0");
-    at_phase(1, 4000);
-    PD = 1'b1;
-    count_in = 8'd255;
-    at_phase(2, 2500);
-    PD = 1'b0;
-    expect_rise("COUNT = 255");
-    hold_high(600, "COUNT = 255");
-    at_phase(1, 4000);
-    PD = 1'b1;
-    count_in = COUNT[7:0];
-    at_phase(2, 7500);
-    PD = 1'b0;
-    expect_rise("back at the bench's COUNT");
-    hold_high(600, "the bench's COUNT, long");
+    count_case(8'd0, 5500, 300, "COUNT = 0");
+    count_case(8'd255, 2500, 600, "COUNT = 255");
+    count_case(COUNT[7:0], 7500, 600, "the bench's COUNT, long");
 
     // POR pulsed with PD low and READY high, a long one and a 0.3-period one
     at_phase(1, 3500);

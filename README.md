@@ -5,7 +5,11 @@ SKY130 (sky130A, transistor level, 1.62 to 1.98 V, -40 to 85 C). A photodiode cu
 IIN and a single-ended voltage leaves at OUT into a 200 fF next-stage load. The signal path is a
 shunt-feedback NMOS TIA, a source-degenerated PMOS post-amplifier loaded by a gyrator-C active
 inductor, and a low-threshold source follower. A beta-multiplier bias with a gated start-up feeds
-every block, and PD powers every branch down between bursts.
+every block, and PD powers every branch down between bursts. A small sequencer, gl_seq
+(SystemVerilog), raises READY a set number of clock cycles after PD falls, and a Python model,
+fitted at each corner from block runs, gives the receiver's response, noise and eye as equations.
+The datasheet, `doc/datasheet.md`, has the pins, the operating conditions, every result with the
+run that made it, the main curves and how to set the sequencer's COUNT.
 
 ```
                gl_tia                  gl_postamp                         gl_buffer
@@ -36,44 +40,25 @@ detector on NB releases VLS, and the replica's own excess current slews it up.
 ## Results
 
 The figures come from one run of `.ci/run` on a clean clone of this revision (`make test` draws
-the core, then runs `signoff run signoff/gleam-link.toml` and `signoff run signoff/core.toml`),
-taken from that run's `build/signoff/gleam-link/spec/values.csv` and
-`build/signoff/core/spec/values.csv`. Every
-figure is simulated with gl_tia and gl_postamp as extracted from their drawn layout (capacitance
-only) and gl_bias, gl_replica, gl_buffer and the top gl_rx as schematics with estimated wire
-loads between the blocks; values.csv names such a mixed netlist "schematic". Rows with 30 mismatch
-samples give the worst sample at each corner, the others the nominal run.
+the core, then runs `signoff run signoff/gleam-link.toml` and `signoff run signoff/core.toml`);
+the tables are printed from that run's `build/signoff/` by `python3 doc/table.py`. "transistors"
+means gl_tia and gl_postamp as extracted from their drawn layout (capacitance only) and gl_bias,
+gl_replica, gl_buffer and the top gl_rx as schematics with estimated wire loads between the
+blocks (values.csv names such a mixed netlist "schematic"); "model" means the Python model
+fitted at that corner from block runs of the same netlists. Rows with 30 mismatch samples give
+the worst sample at each corner, the others the nominal run. Limits marked in the specification
+are its own; the saturation margins, the replica's phase margin, the rewake, the crossing and the
+buffer pole are the project's rows.
 
-| row | limit | tt | ss | ss_hot | ff | ff_cold |
-|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | 71.68 | 72.75 | 72.56 | 70.33 | 70.77 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | 635.6 | 525.3 | 602.5 | 536.5 | 624.3 |
-| Peaking (dB), highest of 30 samples | <= 1.5 | 0.19 | 0.18 | 0.19 | 0.16 | 0.21 |
-| Input noise to 250 MHz (nA rms) | <= 120 | 93.8 | 76.0 | 91.9 | 105.2 | 94.0 |
-| Active power (mW) | <= 6.5 at tt | 6.16 |  |  |  |  |
-| Power-down current (uA) | <= 5 at ff |  |  |  | 0.055 |  |
-| Wake (ns), longest of 30 samples | <= 400 | 218.5 | 240.0 | 264.6 | 354.6 | 243.9 |
-| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss |  | 1.217 |  |  |  |
-| Bit errors, PRBS7 400 Mb/s | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bit errors, 30 samples | 0 at tt | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | 79.8 | 77.4 | 74.7 | 88.0 | 85.0 |
-| Start-up after the supply ramp (ns) | <= 400 | 6.1 | 8.7 | 13.5 | 4.2 | 0.0 |
-| Replica loop phase margin (deg) | >= 45 (project) | 80.9 | 78.6 | 80.9 | 94.7 | 84.2 |
-| M1 saturation margin (mV) | >= 50 (project) | 88.9 | 84.3 | 95.7 | 84.1 | 78.7 |
-| Post-amp saturation margin (mV) | >= 50 (project) | 281.5 | 79.6 | 109.9 | 445.3 | 455.5 |
-| Buffer tail saturation margin (mV) | >= 50 (project) | 216.5 | 317.4 | 146.8 | 113.3 | 299.0 |
-| Wake after a 5, 40 or 150 ns power-down (ns), longest | <= 400 (project) | 213.4 | 231.5 | 259.4 | 348.5 | 209.2 |
-| Input noise at ff transistors, low passives, 1.62 V, 85 C (nA rms) | <= 120 (project) |  |  |  | 119.4 |  |
+RESULTS
 
-The same run gives a bandwidth of 676 MHz at tt (stretch row, at least 350) and an untrimmed
-output offset of 8.6 mV (sigma of 30 samples at tt). The last row is a crossing that the
-specification's ranges allow and no corner holds: fast transistors with low passives at 1.62 V and
-85 C. Two other crossings were run once outside CI (Design failures, Crossings): at slow
-transistors with low passives, 1.62 V and -40 C the post-amplifier keeps 38.9 mV of saturation
-margin against the project's 50 mV, on the pending list; at slow transistors, high passives,
-1.98 V and -40 C every figure holds. The model rows (model bandwidth, eye) and the sequencer's
-rows are not measured because those parts are not built yet; they are on the pending list
-(`signoff/pending`).
+The row "Input noise at ff, 1.62 V, 85 C" is a crossing that the specification's ranges allow and
+no corner holds: fast transistors with low passives at 1.62 V and 85 C. Two other crossings were
+run once outside CI (Design failures, Crossings): at slow transistors with low passives, 1.62 V
+and -40 C the post-amplifier keeps 38.9 mV of saturation margin against the project's 50 mV, on
+the pending list; at slow transistors, high passives, 1.98 V and -40 C every figure holds. The
+datasheet adds the model's own figures at each corner (TIA f0 and Q, the gyrator's zero and
+shelf, the dark level and an offset estimate).
 
 ### The drawn core
 
@@ -101,6 +86,11 @@ to 1.30 (ss), at least 0.8. The layout fault (Rf's middle unit left unconnected)
 
 ```
 make sim CORNER=ss VDD=1.62 TEMP=-40   # the whole receiver on PRBS7, 400 Mb/s, 10 uA pp
+make model CORNER=ss                   # the model fitted from that corner's block runs, its figures
+make eye CORNER=tt                     # the model's PRBS7 eye, doc/img/model_eye.png
+make seq                               # the sequencer's self-checking bench and reset test (Icarus)
+make flow                              # the sequencer through the stock OpenROAD flow on sky130hd
+make curves                            # the datasheet's curves in doc/img/, from bench runs at tt
 make test                              # pytest, the drawn core, both signoff runs, the pending list
 ```
 
@@ -118,30 +108,33 @@ redraws `layout/core.png`. `.ci/run` sets up a Python venv from `requirements.tx
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IIN | analog in | photodiode cathode, DC set inside |
-| OUT | analog out | drives 200 fF; dark DC 0.40 V at tt, 0.35 to 0.44 V at the five corners (wake bench .op) |
+| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.35 to 0.44 V at the five corners (model bench) |
 | PD | digital in | high powers every branch down, low wakes |
 | VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V |
+| gl_seq: CLK, PD, POR, COUNT[7:0], READY | digital | READY rises on the (COUNT + 3)rd CLK edge after PD and POR fall, and falls at once when either rises |
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gl_tia, gl_postamp, gl_replica, gl_buffer, gl_bias, and the top gl_rx |
-| `benches/` | ngspice decks: ac, noise, wake, rewake, sim, powerup, stb |
+| `benches/` | ngspice decks: ac, noise, wake, rewake, sim, powerup, stb, core_ac; `seq.sh`, the sequencer's command bench |
+| `rtl/` | `gl_seq.sv`, the sequencer; `tb_gl_seq.sv`, its self-checking bench and reset test |
+| `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `gl_seq.sdc`, `run.sh` (the command bench) and `sta.tcl` |
 | `layout/` | `core.tcl`, the Magic script that draws gl_tia and gl_postamp from the kit's device generators; the designer's DRC and LVS (`check.sh`, `check.tcl`); the plot script and `core.png`, made by `make plot` |
-| `gleam/` | raw-file reader and the measurement code that the benches' post steps run (measure, stability; netlist picks the noise groups by net) |
-| `tests/` | pytest tests of the measurement code, their test inputs, and the planted faults |
+| `gleam/` | raw-file reader and the measurement code that the benches' post steps run (measure, stability; netlist picks the noise groups by net); `model.py`, the model's equations; `fit.py`, the model bench (block runs and the fit); `eye.py`, the model eye's plot |
+| `tests/` | pytest tests of the measurement code and the model, their test inputs, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, review status, design failures |
+| `doc/` | the datasheet; design review, review status, design failures; `curves.py` (make curves) and the curves it made in `img/`; `table.py`, which prints the results tables from a sign-off run |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice, Magic and the sky130A kit under `$PDK_ROOT`. `make draw` builds the core's GDS first;
+ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the sky130A kit under `$PDK_ROOT`. `make draw` builds the core's GDS first;
 then `signoff run signoff/gleam-link.toml` runs every bench at the five corners and with mismatch
 on the extracted gl_tia and gl_postamp, holds each figure to its limit, and plants the faults under
 `tests/faults/`, and `signoff run signoff/core.toml` checks the drawn core (DRC in the kit's
 KLayout deck and Magic's full rules, LVS, extraction), runs its two block rows, prints its area,
 and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is
-signed off. Today the receiver's run ends SIGNOFF OPEN (everything that fails stands on the
-pending list, which CI prints) and the core's SIGNOFF PASS.
+signed off. VERDICTS

@@ -140,7 +140,7 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   and 1.5 pF (kit devices) 119.9 nA (extracted), with every wake 40 to 70 ns longer. Attempt 3: the NB line filter at half its
   resistance and 3.25 times its capacitance, with a four-unit reference: 113.0 nA, but wake 402 ns
   at ff and 333 ns at ss and ss_hot. Adopted: attempt 2 at 9 kOhm and 2 pF (MIM) with the PG
-  capacitor, in gl_replica: 119.35 nA there (project row noise_crossing), 94 nA at tt (from 106),
+  capacitor, in gl_replica: 119.35 nA there to 245.5 MHz (119.99 nA to 250 MHz, Measurement; project row noise_crossing), 94 nA at tt (from 106),
   and the longest wake 354.6 ns of 150 at ff (from 292). Noise and wake trade along the same
   filter corners; no point tried gave more than 1.5 nA of margin with a wake under 370 ns.
 - **Post-amplifier margin 38.9 mV at slow transistors, low passives, 1.62 V, -40 C.** Against

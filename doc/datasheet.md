@@ -1,0 +1,152 @@
+# gleam-link datasheet
+
+gleam-link is a hard-macro optical receiver front end for a microcontroller's infrared link, on
+SKY130 (sky130A). A photodiode's current enters at IIN and a single-ended voltage leaves at OUT
+into a 200 fF next-stage load: at least 66 dBOhm and 250 MHz at every corner, about 72 dBOhm and
+676 MHz at typical. The signal path is a shunt-feedback NMOS TIA (Rf 5 kOhm in polysilicon), a
+source-degenerated PMOS post-amplifier whose load is a gyrator-C active inductor (its zero lifts
+the response where the TIA starts to roll off), and a low-threshold source follower. A
+beta-multiplier bias with a gated start-up feeds every block, and a replica loop (a quarter-size
+copy of the TIA's DC path and of the post-amplifier) sets a bidirectional level shift at IIN so
+that the post-amplifier's operating point holds over process, supply and temperature. PD powers
+every branch down between bursts; the receiver wakes within 400 ns. A small synchronous
+sequencer, gl_seq, raises READY a set number of clock cycles after PD falls.
+
+Light pulls current out of IIN (photodiode cathode at IIN, anode at VSS): TOUT rises, and VPOST
+and OUT fall. Every figure holds at the nominal VTUNE of 0.9 V.
+
+```
+               gl_tia                  gl_postamp                         gl_buffer
+ photodiode  +--------------+     +-------------------------------+     +-------------+
+ Ipd||0.5 pF | PMOS load    |     | PD switch, Rs to VDD          |     | lvt SF      |
+ --50 Ohm--> IIN -CS- TOUT ----> PMOS CS --+-- VPOST ---------------> gate    OUT ------> OUT
+             |  \_ Rf _/    |     |         |  sink, divider k=3/5  |     | NB tail,    |  200 fF
+             | source <- VLS|     |  M1 (gate k VPOST) -> Y -> M2  |     | degenerated |
+             | sink <- NB   |     |  Y: R_Y, C_Y, I_Y from VTUNE   |     +-------------+
+             +--------------+     +-------------------------------+
+ gl_replica: a quarter-size copy of the TIA's DC path and the whole post-amp; its loop sets VLS
+ gl_bias: beta multiplier (eight cores), start-up gated by PD, PDB, filtered NB and PB lines
+ gl_seq (logic): CLK, PD, POR, COUNT[7:0] -> READY
+```
+
+## Pins
+
+| pin | kind | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; one ground |
+| IIN | analog in | photodiode cathode; DC set inside, 0.76 (ff) to 0.87 V (ss) (the model bench's .op of the receiver at tt, ss and ff) |
+| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.35 to 0.44 V at the five corners (model bench, the dark level from the .op); falls with light |
+| PD | digital in | high powers every branch down (0.055 uA at ff, 1.98 V, 85 C), low wakes |
+| VTUNE | analog in | a gate only; trims the gyrator's Y current by about -29 % to +33 % over 0.6 to 1.2 V; nominal 0.9 V |
+| gl_seq CLK | digital in | the bench clock; timed at 100 MHz (10 ns) through the flow |
+| gl_seq PD | digital in | the receiver's PD; high resets the sequencer at once, with or without CLK |
+| gl_seq POR | digital in | power-on reset, high while the supply comes up; resets like PD |
+| gl_seq COUNT[7:0] | digital in | wake time in CLK cycles less two (below); quasi-static |
+| gl_seq READY | digital out | registered; high once OUT is valid after a wake, low at once when PD or POR rises |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| process corners judged | tt (1.8 V, 27 C); ss (1.62 V, -40 C, resistors and capacitors high); ss_hot (1.62 V, 85 C, high); ff (1.98 V, 85 C, low); ff_cold (1.98 V, -40 C, low) |
+| photodiode (bench model) | current source with 0.5 pF, through 50 Ohm, 200 ps edges |
+| load at OUT | 200 fF next stage (and an estimated 15 fF of wire) |
+| VTUNE | 0.9 V nominal; 0.6 to 1.2 V trim range |
+| signal | 10 uA peak to peak PRBS7 at 400 Mb/s in the link benches |
+
+## Results
+
+RESULTS
+
+The first table's rows are the specification's and the project's sign-off rows. "transistors"
+means gl_tia and gl_postamp extracted from their drawn layout (capacitance only) with gl_bias,
+gl_replica, gl_buffer and the top gl_rx as schematics and estimated wire loads between blocks
+(values.csv calls that mixed netlist "schematic"); "model" means the Python model fitted at that
+corner from block runs of the same netlists; rows with 30 mismatch samples give the worst sample
+at each corner. The model's bandwidth error is |model - transistors| / transistors against the
+whole receiver's own AC run at the same corner, in the same bench. Input noise is integrated from
+10 kHz to 250 MHz. The last row of the first table is a crossing that the specification's ranges
+allow and no corner holds (fast transistors with low passives at 1.62 V and 85 C): it holds by
+about a hundredth of a nanoampere.
+
+## Curves
+
+All from `make curves` (doc/curves.py), one run of each bench at tt (1.8 V, 27 C), except the
+model eye (`make eye CORNER=tt`) and the layout (`make plot`).
+
+![Transimpedance at VTUNE 0.6, 0.9 and 1.2 V](img/transimpedance.png)
+
+Transimpedance from the photodiode model's current to OUT at three VTUNE settings (`signoff sim
+signoff/gleam-link.toml ac --corner tt --samples 0 --at vtune_nom=V`): 73.8 dBOhm, 617 MHz and
+0.20 dB of peaking at 0.6 V; 72.8 dBOhm, 676 MHz, 0.16 dB at 0.9 V; 71.7 dBOhm, 731 MHz,
+0.12 dB at 1.2 V. A higher VTUNE gives the gyrator more current: less low-frequency gain, more
+bandwidth.
+
+![Input-referred noise current density](img/noise.png)
+
+Input-referred noise current density (`signoff sim signoff/gleam-link.toml noise --corner tt
+--samples 0`): NOISE_TT nA rms from 10 kHz to 250 MHz at tt.
+
+![Wake from power-down](img/wake.png)
+
+Wake (`signoff sim signoff/gleam-link.toml wake --corner tt --samples 0`): PD falls at 200 ns;
+the bias starts in 79 ns and OUT enters its 2 % band 213 ns after PD falls at tt.
+
+![Transistor eye](img/eye.png)
+
+The whole receiver on PRBS7 at 400 Mb/s, 10 uA pp (`signoff sim signoff/gleam-link.toml sim
+--corner tt --samples 0`): no bit error, an inner eye of 44.7 mV at the best phase.
+
+![Model eye](img/model_eye.png)
+
+The same pattern through the model (`make eye CORNER=tt`, the model bench at tt): 97.7 % vertical
+opening, 71.6 % with seven sigma of the model's output noise (0.76 mV) taken off each edge.
+
+![The drawn core](../layout/core.png)
+
+gl_tia (left) and gl_postamp (right), drawn by `layout/core.tcl` from the kit's device generators
+(`make plot`): 1208 and 1177 um2.
+
+## Setting COUNT
+
+READY rises on the (COUNT + 3)rd rising CLK edge after PD falls (two edges of the synchroniser,
+then the count), that is between COUNT + 2 and COUNT + 3 clock periods after PD falls; it falls
+as soon as PD or POR rises. For OUT to be valid when READY rises:
+
+    COUNT >= ceil(t_wake / T_CLK) - 2
+
+With the longest wake measured, 354.6 ns (the wake row at ff, worst of 30 mismatch samples, in
+the CI run above), and with the specification's bound of 400 ns for margin:
+
+| CLK | T_CLK | COUNT from 354.6 ns | COUNT from 400 ns |
+|---|---|---|---|
+| 100 MHz | 10 ns | 34 | 38 |
+| 50 MHz | 20 ns | 16 | 18 |
+| 32 MHz | 31.25 ns | 10 | 11 |
+| 16 MHz | 62.5 ns | 4 | 5 |
+| 8 MHz | 125 ns | 1 | 2 |
+
+The sequencer's bench (`make seq`) runs with 100 MHz and COUNT 34 around a wake model of
+354.6 ns, and fails with COUNT 33 (a check run once outside CI). The counter saturates at 255,
+so COUNT up to 255 (2.57 us at 100 MHz) holds READY high for as long as PD stays low.
+
+## Power-up
+
+With PD held low through a supply ramp of 0 to VDD in 10 us, OUT is within 2 % of its dark level
+at most 13.5 ns after the ramp ends (startup row). gl_seq's READY needs POR (or PD) high while
+the supply comes up; it then rises COUNT + 3 edges after both are low.
+
+## Not covered
+
+- The post-amplifier keeps 38.9 mV of saturation margin, against the project's 50 mV, at slow
+  transistors with low passives, 1.62 V and -40 C, a crossing run once outside CI (the device
+  is still saturated; three attempts recorded in Design failures, Crossings).
+- The gyrator's own M1-M2 loop has no loop-gain figure; the extraction is capacitance only, so
+  the post-amplifier's gate resistance (a pole near 2.5 GHz by hand) is not simulated.
+- The model: its noise takes gamma = 1 for the TIA's short devices, unfitted; its offset is an
+  estimate from two devices' threshold mismatch (MODEL_OFFSET mV against 8.6 mV over 30
+  transistor samples at tt); it shows no peaking where the transistors show 0.1 to 0.2 dB, except
+  0.32 dB at ss_hot.
+- VTUNE's pin current reads 0 nA: the kit's models carry no gate leakage.
