@@ -93,7 +93,7 @@ def number(value):
     if magnitude >= 1000:
         return f"{value:.0f}"
     if magnitude >= 100:
-        return f"{value:.1f}"
+        return f"{value:.5g}"
     if magnitude >= 1:
         return f"{value:.2f}"
     return f"{value:.3g}"

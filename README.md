@@ -46,14 +46,47 @@ means gl_tia and gl_postamp as extracted from their drawn layout (capacitance on
 gl_replica, gl_buffer and the top gl_rx as schematics with estimated wire loads between the
 blocks (values.csv names such a mixed netlist "schematic"); "model" means the Python model
 fitted at that corner from block runs of the same netlists. Rows with 30 mismatch samples give
-the worst sample at each corner, the others the nominal run. Limits marked in the specification
-are its own; the saturation margins, the replica's phase margin, the rewake, the crossing and the
-buffer pole are the project's rows.
+the worst sample at each corner, the others the nominal run. The saturation margins, the
+replica's phase margin, the rewake, the crossing and the buffer pole are the project's rows; the
+other limits are the specification's.
 
-RESULTS
+| row | limit | on | tt | ss | ss_hot | ff | ff_cold |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.68 | 72.75 | 72.56 | 70.33 | 70.77 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 635.57 | 525.32 | 602.45 | 536.47 | 624.34 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 675.59 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.188 | 0.175 | 0.186 | 0.157 | 0.206 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 94.37 | 76.56 | 92.56 | 105.75 | 94.43 |
+| Active power (mW) | <= 6.5 at tt | transistors | 6.16 |  |  |  |  |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0551 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 218.45 | 239.97 | 264.59 | 354.56 | 243.9 |
+| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.22 |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.60 |  |  |  |  |
+| Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
+| TIA loop phase margin (deg) | >= 45 | transistors | 79.78 | 77.43 | 74.74 | 88.02 | 85.05 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 80.92 | 78.64 | 80.92 | 94.72 | 84.25 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 6.10 | 8.73 | 13.49 | 4.25 | 0 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 213.43 | 231.53 | 259.37 | 348.51 | 209.18 |
+| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.89 | 84.34 | 95.66 | 84.07 | 78.72 |
+| Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.53 | 79.65 | 109.88 | 445.32 | 455.49 |
+| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.53 | 317.41 | 146.85 | 113.32 | 298.96 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 119.99 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 1.22 | 2.67 | 2.87 | 9.59 | 3.54 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.71 | 97.55 | 97.81 | 97.15 | 97.51 |
+| Buffer output pole with its load (MHz) | >= 1500 | model | 3687 | 3317 | 3037 | 4097 | 4552 |
+
+| row | limit | on | figure |
+|---|---|---|---|
+| Sequencer bench: failed checks | 0 | RTL, Icarus | 0 |
+| Sequencer reset test: unknown READY samples | 0 | RTL, Icarus | 0 |
+| Routed DRC and antenna violations | 0 | routed, OpenROAD | 0 |
+| Worst setup slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 4.52 |
+| Worst hold slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 0.0735 |
 
 The row "Input noise at ff, 1.62 V, 85 C" is a crossing that the specification's ranges allow and
-no corner holds: fast transistors with low passives at 1.62 V and 85 C. Two other crossings were
+no corner holds: fast transistors with low passives at 1.62 V and 85 C; it holds by 0.013 nA since
+the noise is integrated to exactly 250 MHz (Design failures, Measurement). Two other crossings were
 run once outside CI (Design failures, Crossings): at slow transistors with low passives, 1.62 V
 and -40 C the post-amplifier keeps 38.9 mV of saturation margin against the project's 50 mV, on
 the pending list; at slow transistors, high passives, 1.98 V and -40 C every figure holds. The
@@ -137,4 +170,6 @@ on the extracted gl_tia and gl_postamp, holds each figure to its limit, and plan
 `tests/faults/`, and `signoff run signoff/core.toml` checks the drawn core (DRC in the kit's
 KLayout deck and Magic's full rules, LVS, extraction), runs its two block rows, prints its area,
 and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is
-signed off. VERDICTS
+signed off. In the CI run of this revision (`.ci/run` on a clean clone, 18 minutes)
+both runs end SIGNOFF PASS; CI then prints the pending list, which holds the project's own open
+item, the crossings run once outside CI (above), and no sign-off row.

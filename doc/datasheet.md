@@ -58,7 +58,64 @@ and OUT fall. Every figure holds at the nominal VTUNE of 0.9 V.
 
 ## Results
 
-RESULTS
+From one run of `.ci/run` on a clean clone of this revision (`make test`: pytest, the drawn core,
+`signoff run signoff/gleam-link.toml` and `signoff run signoff/core.toml`, both SIGNOFF PASS),
+printed from that run's `build/signoff/` by `python3 doc/table.py`, which writes these tables.
+
+| row | limit | on | tt | ss | ss_hot | ff | ff_cold |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.68 | 72.75 | 72.56 | 70.33 | 70.77 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 635.57 | 525.32 | 602.45 | 536.47 | 624.34 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 675.59 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.188 | 0.175 | 0.186 | 0.157 | 0.206 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 94.37 | 76.56 | 92.56 | 105.75 | 94.43 |
+| Active power (mW) | <= 6.5 at tt | transistors | 6.16 |  |  |  |  |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0551 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 218.45 | 239.97 | 264.59 | 354.56 | 243.9 |
+| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.22 |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.60 |  |  |  |  |
+| Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
+| TIA loop phase margin (deg) | >= 45 | transistors | 79.78 | 77.43 | 74.74 | 88.02 | 85.05 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 80.92 | 78.64 | 80.92 | 94.72 | 84.25 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 6.10 | 8.73 | 13.49 | 4.25 | 0 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 213.43 | 231.53 | 259.37 | 348.51 | 209.18 |
+| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.89 | 84.34 | 95.66 | 84.07 | 78.72 |
+| Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.53 | 79.65 | 109.88 | 445.32 | 455.49 |
+| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.53 | 317.41 | 146.85 | 113.32 | 298.96 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 119.99 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 1.22 | 2.67 | 2.87 | 9.59 | 3.54 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.71 | 97.55 | 97.81 | 97.15 | 97.51 |
+| Buffer output pole with its load (MHz) | >= 1500 | model | 3687 | 3317 | 3037 | 4097 | 4552 |
+
+| row | limit | on | figure |
+|---|---|---|---|
+| Sequencer bench: failed checks | 0 | RTL, Icarus | 0 |
+| Sequencer reset test: unknown READY samples | 0 | RTL, Icarus | 0 |
+| Routed DRC and antenna violations | 0 | routed, OpenROAD | 0 |
+| Worst setup slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 4.52 |
+| Worst hold slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 0.0735 |
+
+| model figure | tt | ss | ss_hot | ff | ff_cold |
+|---|---|---|---|---|---|
+| Model bandwidth (MHz) | 667.34 | 557.79 | 616.45 | 601.27 | 678.65 |
+| Transistors' bandwidth, same run (MHz) | 675.59 | 573.1 | 634.64 | 548.66 | 655.45 |
+| Model peaking (dB) | 0 | 0 | 0.324 | 0 | 0 |
+| Transistors' peaking, same run (dB) | 0.158 | 0.129 | 0.156 | 0.109 | 0.173 |
+| Model input noise to 250 MHz (nA rms) | 97.04 | 78.93 | 92.77 | 107.34 | 99.03 |
+| Transistors' input noise, same run (nA rms) | 94.38 | 76.57 | 92.57 | 105.77 | 94.44 |
+| Model eye opening less 7 sigma of noise a side (%) | 71.64 | 78.21 | 72.74 | 67.87 | 72.00 |
+| TIA f0 (MHz) | 662.7 | 585.68 | 575.24 | 764.16 | 796.27 |
+| TIA Q | 0.648 | 0.676 | 0.725 | 0.526 | 0.568 |
+| Gyrator zero (MHz) | 374.7 | 302.82 | 310.26 | 474.67 | 474.03 |
+| Gyrator shelf | 1.88 | 1.60 | 1.80 | 2.03 | 1.88 |
+| Dark OUT level (V) | 0.397 | 0.443 | 0.355 | 0.356 | 0.442 |
+| Offset estimate, M1 and follower thresholds (mV, 1 sigma) | 3.71 | 3.73 | 3.67 | 3.66 | 3.75 |
+
+| drawn cell | area (um2) | its own row, extracted, at the five corners |
+|---|---|---|
+| gl_tia | 1208 | Zt into the post-amplifier, dBOhm 71.45 to 74.48 |
+| gl_postamp | 1177 | gain at 1 MHz 1.06 to 1.30 |
 
 The first table's rows are the specification's and the project's sign-off rows. "transistors"
 means gl_tia and gl_postamp extracted from their drawn layout (capacitance only) with gl_bias,
@@ -87,7 +144,7 @@ bandwidth.
 ![Input-referred noise current density](img/noise.png)
 
 Input-referred noise current density (`signoff sim signoff/gleam-link.toml noise --corner tt
---samples 0`): NOISE_TT nA rms from 10 kHz to 250 MHz at tt.
+--samples 0`): 94.4 nA rms from 10 kHz to 250 MHz at tt.
 
 ![Wake from power-down](img/wake.png)
 
@@ -146,7 +203,7 @@ the supply comes up; it then rises COUNT + 3 edges after both are low.
 - The gyrator's own M1-M2 loop has no loop-gain figure; the extraction is capacitance only, so
   the post-amplifier's gate resistance (a pole near 2.5 GHz by hand) is not simulated.
 - The model: its noise takes gamma = 1 for the TIA's short devices, unfitted; its offset is an
-  estimate from two devices' threshold mismatch (MODEL_OFFSET mV against 8.6 mV over 30
+  estimate from two devices' threshold mismatch (3.7 mV against 8.6 mV over 30
   transistor samples at tt); it shows no peaking where the transistors show 0.1 to 0.2 dB, except
   0.32 dB at ss_hot.
 - VTUNE's pin current reads 0 nA: the kit's models carry no gate leakage.
