@@ -60,7 +60,7 @@ and OUT fall. Every figure holds at the nominal VTUNE of 0.9 V.
 
 From one run of `.ci/run` on a clean clone of this revision (`make test`: pytest, the drawn core,
 `signoff run signoff/gleam-link.toml` and `signoff run signoff/core.toml`, both SIGNOFF PASS),
-printed from that run's `build/signoff/` by `python3 doc/table.py`, which writes these tables.
+the four tables below are the output of `python3 doc/table.py` on that run's `build/signoff/`.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
