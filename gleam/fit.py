@@ -92,6 +92,7 @@ vpd pd 0 0
 ipd pda 0 dc 0 ac 1
 xdut vdd 0 iin out pd vtune gl_rx
 .control
+set num_threads=1
 op
 write receiver_op.raw {saved}
 ac dec 40 1k 10g
@@ -119,7 +120,7 @@ INSTANCE = {"gl_tia": "xt", "gl_postamp": "xp", "gl_buffer": "xb"}
 
 
 def find_devices(text):
-    """{role: [(ngspice path of the device's model instance, model name, w, l)]}."""
+    """{role: [(ngspice path of the device's model instance, model name)]}."""
     cells = netlist.subcircuits(text)
     found = {}
     for role, (cell, gate, others, kind) in ROLES.items():
@@ -191,6 +192,7 @@ vpdb pdb 0 {{vdd}}
 vt_vls t_vls 0 {op['xdut.vlsf']}
 {body}
 .control
+set num_threads=1
 op
 {control}
 .endc
@@ -231,6 +233,7 @@ cbo bo 0 {c_load:g}
 vgpd gpd 0 dc 0 ac 1
 xbias vdd 0 gpd pdb gnb gpb gl_bias
 .control
+set num_threads=1
 op
 print v(po) v(rvlsf) v(gnb) v(gpb)
 {runs}
