@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second review of the plan followed. The
 reviewers worked concrete cases through the plan at the worst corner and reported only faults they
-could show. Each fault below changed the plan, or is carried as a rule for a part not built yet.
+could show. Each fault below changed the plan.
 The latest result of each is kept in the project's review table, Review status.
 
 .. list-table::
@@ -77,7 +77,8 @@ The latest result of each is kept in the project's review table, Review status.
        short PD pulses lost, COUNT 0 and wrap misbehave.
      - high
      - PD resets the synchroniser, counter and READY asynchronously; saturating counter.
-     - sequencer bench cases (not built yet)
+     - the seq bench's cases (rows seq_failures, seq_reset): a 0.3-period PD pulse, PD with CLK
+       stopped, COUNT 0 and 255, READY low right after PD rises; fault counter_wrap
    * - R1
      - A 40 ns power-down does not re-arm a one-shot wake pulse timed by an RC from PDB, so VLS
        recovers through a 32 us filter and the next wake takes about 100 us.
@@ -92,21 +93,23 @@ The latest result of each is kept in the project's review table, Review status.
      - high
      - The replica loop is compensated ahead of any filter resistor and gets a phase-margin or
        ringing figure at every corner, with the resistor shorted and in circuit.
-     - not built yet: the replica is on the pending list
+     - stb bench replica_pm_deg, project row replica_pm at every corner
    * - R3
      - With PD low at power-up the sequencer never resets, and a counter that starts above COUNT
        raises READY before the bias has started.
      - high
      - A power-on reset input, combined with PD in the asynchronous reset; an Icarus case that
        starts with PD low and applies only that reset.
-     - not built yet: the sequencer is on the pending list
+     - the seq bench's first case, which starts with PD low and applies only POR (rows
+       seq_failures, seq_reset)
    * - R4
      - A wake pulse timed by an RC stretches at ss with high passives but shrinks with slow
        transistors and low passives, freezing VLS before the bias has settled.
      - high
      - A wake pulse, if used, ends on a signal that the replica has settled, and the wake bench
        runs at slow transistors with low passives at 1.62 V and -40 C.
-     - not built yet (no pulse, no replica); that crossing is on the pending list
+     - no wake pulse; wake and rewake rows; that crossing run once outside CI, on the pending
+       list for the post-amplifier's margin
    * - DR11
      - ILS is fixed at its typical value, so the post-amp current runs from 22 uA (ss, receiver dead) to 1.32 mA (ff, M1 in triode); a source-only level shift cannot serve ff.
      - high

@@ -16,7 +16,7 @@ The CI run's row figures are in the README.
 | DR4 | wake bench `bias_start_ns`; faults no_startup and no_startup_powerup | bias starts in 63 (ff_cold) to 97 ns (ss_hot), CI run's wake logs; both faults caught in the CI run |
 | DR5 | wake bench `vtune_na`; ac at VTUNE low, nominal and high | VTUNE pin current 0 nA (the models carry no gate leakage); at tt, VTUNE 0.6, 0.9 and 1.2 V give 73.8, 72.8 and 71.7 dBOhm and 617, 676 and 731 MHz (`make curves`: `signoff sim signoff/gleam-link.toml ac --corner tt --samples 0 --at vtune_nom=V`) |
 | DR6 | pytest dead start, cut file, never-settling ramp | pass (95 tests in the CI run) |
-| DR7 | wake rows; noise bench `ils_share_pct`, `replica_share_pct` | no wake pulse; the loop node (4.7 to 6.4 pF, gate capacitance in the .op at ss, tt and ff) is the loop's one slow pole, and the main TIA's source gates take it through 9 kOhm and 2 pF outside the loop; ils share (sink and source) 10.1 (ff) to 27.4 % (ss), CI run's noise logs |
+| DR7 | wake rows; noise bench `ils_share_pct`, `replica_share_pct` | no wake pulse; the loop node (4.7 to 6.4 pF, gate capacitance in the .op at ss, tt and ff) is the loop's one slow pole, and the main TIA's source gates take it through 9 kOhm and 2 pF outside the loop; ils share (sink and source) 10.2 (ff) to 27.6 % (ss), CI run's noise logs |
 | DR8 | noise bench `buffer_share_pct`; noise row | buffer 0.7 (ss) to 1.3 % (ff), CI run's noise logs; the bias lines' noise was cut by building the beta-multiplier core as eight cores (Design failures, DC window) |
 | DR9 | peaking row, 30 samples at every corner; the model bench's `gyrator_zero_mhz` and `tia_f0_mhz` | 0.21 dB at the highest of the 150 samples (ff_cold), CI run. The model puts the zero at 303 (ss) to 475 MHz (ff) and the TIA's f0 at 575 (ss_hot) to 796 MHz (ff_cold): the zero sits at 0.52 to 0.62 f0 at every corner, below the plan's 1.0 to 1.2, and tracks it within that band; the peaking row, which binds, holds (CI run's model logs) |
 | DR10 | sequencer bench (seq_failures); reset test (seq_reset); fault counter_wrap | 0 failed checks of 99,101 and 0 unknown READY samples; the cases of DR10 (a 0.3-period PD pulse, PD with CLK stopped low and high, COUNT 0 and 255, READY low within 1 ns of PD at 20 phases) are in `rtl/tb_gl_seq.sv`; counter_wrap caught with 3,997 failed checks, CI run |
