@@ -1,8 +1,8 @@
 """The model bench: block runs at one corner, the model's parameters from them, and its figures.
 
 Run as `python3 -m gleam.fit` from signoff's command bench `model` (it reads $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_TEMP) or by hand with --header, --netlist, --dir and
---temp. Three ngspice runs, each in the run folder:
+$SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_TEMP and $SIGNOFF_VDD) or by hand with --header,
+--netlist, --dir, --temp and --vdd. Three ngspice runs, each in the run folder:
 
 1. receiver.sp, the whole receiver as in the ac and noise benches: its .op gives every block's
    bias and port voltages, its AC and .noise are the transistors' own figures that the model is
@@ -323,7 +323,7 @@ def node(values, name):
 
 # THE FIT
 
-def fit(folder, header, cells_path, temp):
+def fit(folder, header, cells_path, temp, vdd):
     with open(cells_path) as handle:
         cells_text = handle.read()
     with open(os.path.join(ROOT, "cells", "gl_rx.spice")) as handle:
@@ -355,7 +355,6 @@ def fit(folder, header, cells_path, temp):
     devices = find_devices(cells_text)
     output = run_ngspice(folder, "blocks.sp", blocks_deck(header, cells_path, op, devices))
     values = printed(output)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     w_cap = 2 * math.pi * F_CAP
     runs = {}
     for port in model.NODES:
@@ -607,14 +606,16 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temp", type=float,
                         default=float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None)
+    parser.add_argument("--vdd", type=float,
+                        default=float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None)
     args = parser.parse_args(argv)
-    for name in ("dir", "header", "netlist", "temp"):
+    for name in ("dir", "header", "netlist", "temp", "vdd"):
         if getattr(args, name) in (None, ""):
             print(f"gleam.fit: no --{name} (nor its SIGNOFF_ variable)", file=sys.stderr)
             return 2
     try:
         params, reference, nfreq, spectra = fit(os.path.abspath(args.dir), args.header,
-                                                args.netlist, args.temp)
+                                                args.netlist, args.temp, args.vdd)
         result, eye = figures(params, reference, nfreq, spectra)
     except (FitError, MeasureError, raw.RawError, KeyError, ValueError, OSError) as error:
         print(f"gleam.fit: {error}", file=sys.stderr)

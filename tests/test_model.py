@@ -95,7 +95,7 @@ def test_missing_block_run_fails(tmp_path, monkeypatch):
     # a simulator that runs and writes nothing: every raw file the model needs is missing
     monkeypatch.setattr(fit, "run_ngspice", lambda folder, name, text: "")
     code = fit.main(["--dir", str(tmp_path), "--header", str(header), "--netlist", str(netlist),
-                     "--temp", "27"])
+                     "--temp", "27", "--vdd", "1.8"])
     assert code == 1
     assert not (tmp_path / "params.json").exists()
 
