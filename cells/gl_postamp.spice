@@ -48,7 +48,7 @@ XRY2 YR1 YR2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
 XRY3 YR2 YR3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
 XRY4 YR3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
 * C_Y is a PMOS gate to VDD so that it stays in inversion with Y near 0.2 V
-XMCY VDD Y VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; Y holds about 160 fF with M2 and the wiring, zero near 375 MHz (model bench, tt)
+XMCY VDD Y VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1.6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; Y holds about 160 fF in all (C_Y, M2's gate, the drains, the wiring), zero near 375 MHz (model bench, tt)
 XMIYA Y PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; I_Y, 2.4 times the reference
 XMIYB Y PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMIYC Y PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -252,6 +252,10 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   post-amplifier's transconductance 17 % above its block run (2.35 against 2.01 mS at tt) and the
   model's Zt 1.3 dB high: the device's body sits on VDD, not on its source, so g_mb and g_ds
   degenerate it too. The post-amplifier now enters the model through its measured admittance.
+- **The eye's normalisation.** The first eye divided each phase's inner opening by that phase's
+  mean 1-to-0 distance and took the best ratio; at a phase where the distance nears zero the ratio
+  ran away (45261 % at tt). The best phase is now the one with the widest inner opening, and the
+  opening is divided by the mean distance at that phase.
 - **A C_Y fault in the layout.** The first circuit fault meant for a model row halved C_Y by
   drawing its two fingers at half width. The drawn post-amplifier then joined Y to VPOST (LVS:
   net y unmatched), and the model bench found no post-amplifier device: a broken drawing, not a
