@@ -1,4 +1,4 @@
-.subckt gl_replica VDD VSS PD PDB NB PB PG VLSO VLS VLSF
+.subckt gl_replica VDD VSS PD PDB NB PB PG VLSO VLS RT
 
 * REPLICA TIA
 * one of each unit that gl_tia repeats four times
@@ -198,14 +198,8 @@ XCCPC VDD VLSO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40
 XCCPD VDD VLSO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCCPE VDD VLSO VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* LINE FILTERS, OUTSIDE THE LOOP
-* Inside the loop's bandwidth (tens of MHz) the replica's own noise moves VLS N-fold. The main
-* TIA's source gates take VLS through an RC near 8 MHz (with their own 0.2 pF) that the loop does
-* not see; the loop's node stays VLSO. PG, which carries the I_Y reference's noise to both
-* mirrors, gets a gate capacitor to VDD. Both cost wake time: 9 kOhm and 2 pF hold the noise at
-* fast transistors, low passives, 1.62 V and 85 C under its limit with the least wake added.
-XRVF VLSO VLSF VSS sky130_fd_pr__res_high_po w=0.35 l=8.55 ; about 9 kOhm
-XCVF VLSF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF (MIM, 2 fF/um2), linear over VLS's 0.1 to 1.3 V
+* PG FILTER
+* PG carries the I_Y reference's noise to both mirrors, so it gets a gate capacitor to VDD.
 XCPGA VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; four units, 0.35 pF each at V_SG 1.05 (ff) to 1.21 V (ss)
 XCPGB VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCPGC VDD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,0 +1,117 @@
+.subckt gl_dcr VDD VSS PD PDB NB PB TOUT RT VLSO VLSF IIN
+
+* LIGHT SOURCE
+* Light only pulls current out of IIN, so a source of its own gives it back and carries only
+* the light's current: at ss the main level shift already sits near the bottom of its VLS
+* range. Four 8/1 units take 55 uA at ss with VDC near 0.25 V; long, so that gm and noise stay
+* low for the current.
+XMDSA IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDSB IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDSC IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDSD IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDSW DS PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* INPUT FILTERS
+* 38 kOhm into the pair's gate keeps the pair off TOUT at the signal's frequencies; with the
+* gate's own capacitance the pole sits near 90 MHz, far above the fast loop
+XRIA1 TOUT ria VSS sky130_fd_pr__res_high_po w=0.35 l=18 ; 18.9 kOhm unit
+XRIA2 ria GA VSS sky130_fd_pr__res_high_po w=0.35 l=18
+XRIB1 RT rib VSS sky130_fd_pr__res_high_po w=0.35 l=18
+XRIB2 rib GB VSS sky130_fd_pr__res_high_po w=0.35 l=18
+
+* TRANSCONDUCTOR
+* One pair and one mirror in both modes. PMOS, since TOUT sits at 0.31 V at ss; wide, so that
+* the pair stays near weak inversion and leaves its tail some room there. The TOUT side is three
+* times wider, so that the loop rests off until TOUT stands about 37 mV (7 uA) above RT: four
+* sigma of the main path's offset against the replica and of the pair's own, so that no dark
+* receiver turns the light source on. The second stage swings VDC up to VDD, which the pair's own output
+* cannot reach, so the light source turns fully off in the dark.
+XMA VO GB PS VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB DB GA PS VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMDB DB DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOB VO DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 VDC VO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2A VDC PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two tail units, 4 uA
+XML2B VDC PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slow tail: a long stack on PB, about 20 nA
+XMTS1 PS PB ts1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS2 ts1 PB ts2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS3 ts2 PB ts3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS4 ts3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fast tail: four 10/1.2 units on PF (about 2.5 uA each) while the loop acquires. PB's
+* overdrive would need 0.25 V under the pair, which has about 0.15 V at tt, so the fast tail and
+* the detector's reference take a line of their own in weak inversion.
+XMTFA PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTFB PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTFC PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTFD PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSWF TF FB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPFD PF PF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; an eighth of an NB unit
+
+* LOOP CAPACITOR
+* Miller, from VDC back to VO: the slow tail's 0.3 uS into 1.5 pF puts the corner in the signal
+* path near 50 kHz at 50 uA, where the light source's gain is highest. PMOS gates in a well of
+* their own on VDC, so that they sit in inversion in the dark and in accumulation when lit.
+XCMA VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMB VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMC VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMD VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VLS FILTER
+* The main level shift takes the replica's VLS through 9 kOhm and about 2 pF of gate
+* capacitance, near 8 MHz, as the MIM capacitor did: the replica's loop settles the wake, and a
+* slower filter here lengthens it at ff.
+XRVF VLSO VLSF VSS sky130_fd_pr__res_high_po w=0.35 l=8.55 ; about 9 kOhm
+* VLSF runs from 0.13 V (ss) to 1.23 V (ff), so half the gate area goes to each rail
+XCVNA VSS VLSF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVNB VSS VLSF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVPA VDD VLSF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVPB VDD VLSF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* LEVEL DETECTOR
+* A copy of the TOUT side against one fast-tail unit, which runs about a fifth hotter than
+* those under the pair (0.3 of the tail): it wins while TOUT is no more than about 15 mV above
+* the pair's balance, which holds at the end of a lit acquisition and at once in the dark. The
+* reference shares the fast tail's switch, so that in the slow mode the copy wins and INS holds
+* the latch cleared.
+XMXB XB DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRB XB PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* INS = NOR(XB, BOFF). Its pull-up is weak and loaded, about 0.3 us, so that the acquisition
+* ends only once the replica has settled too; it is a filter on the detector, and any pass out
+* of the window restarts it.
+XMIP1 ins1 XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIP2 INS BOFF ins1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN1 INS XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN2 INS BOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCINS VSS INS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.2 pF
+
+* BIAS-OFF DETECTOR
+* high while NB is down: in power-down and until the bias has started, at power-up too
+XMBON BOFF NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBOP BOFF NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MODE LATCH
+* F high is the fast mode. PD or BOFF sets it, INS clears it: F = NOR(INS, FB),
+* FB = NOR(PD, BOFF, F).
+XMFP1 f1 INS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFP2 F FB f1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFN1 F INS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFN2 F FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGP1 g1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP2 g2 BOFF g1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP3 FB F g2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN1 FB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGN2 FB BOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGN3 FB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* POWER-DOWN
+* TOUT and RT rest at VSS, so the pair is fully on: VO goes to VSS and the mirror's common
+* source opens, so nothing conducts, and VDC is held at VDD with the light source's switch open.
+* PB, NB and VLS are clamped outside.
+XMCLD VDC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCLO VO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNS NS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 6 mV at the fast tail's 20 uA
+XMCLX XB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends gl_dcr
