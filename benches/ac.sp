@@ -3,7 +3,9 @@ gleam-link ac: transimpedance from the photodiode model to OUT
 .include benches/supply.spice
 .include benches/common.spice
 vpd pd 0 0
-ipd pda 0 dc 0 ac 1
+* DC photocurrent: a positive idc pulls current out of IIN, as light does
+.param idc=0
+ipd pda 0 dc {idc} ac 1
 xdut vdd 0 iin out pd vtune gl_rx
 
 .control

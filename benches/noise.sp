@@ -3,7 +3,9 @@ gleam-link noise: input-referred noise current, 10 kHz to 250 MHz (swept to 300 
 .include benches/supply.spice
 .include benches/common.spice
 vpd pd 0 0
-ipd pda 0 dc 0 ac 1
+* DC photocurrent: a positive idc pulls current out of IIN, as light does
+.param idc=0
+ipd pda 0 dc {idc} ac 1
 xdut vdd 0 iin out pd vtune gl_rx
 
 * The summary flag keeps each device's spectrum, for the share figures.

@@ -348,6 +348,52 @@ def measure_powerup(folder, stop, ramp, band=0.02, span=200e-9, live=0.3, slope_
     return figures
 
 
+# SIGNAL LEVEL
+
+LEVEL_POINTS = (("dark", 0.0), ("mean", 5.0), ("one", 10.0))
+
+
+def measure_level(folder, live=0.3, hold_mv=1.0, idc_ua=0.05):
+    """M2's current dark, at the pattern's mean and at its 1 level, and its ratio 1 level to dark.
+
+    Each point is one .op written to its own raw file. Every point must carry its photocurrent
+    (within idc_ua), live NB and PB lines, and at the 1 level VLSF at the mean's value within
+    hold_mv with TOUT above the mean's (light pulls current out of IIN, so TOUT rises).
+    """
+    points = {}
+    for name, expected in LEVEL_POINTS:
+        op = raw.plot_named(raw.read(os.path.join(folder, f"{name}.raw")), "Operating")
+        values = {key: float(op.find(key)[0]) for key in
+                  ("idc_ua", "m2_ua", "v(vdd)", "v(xdut.nb)", "v(xdut.pb)", "v(xdut.tout)",
+                   "v(xdut.vlsf)")}
+        if abs(values["idc_ua"] - expected) > idc_ua:
+            raise MeasureError(f"the {name} point carries {values['idc_ua']:.3f} uA, "
+                               f"not {expected:g} uA")
+        nb, pb, vdd = values["v(xdut.nb)"], values["v(xdut.pb)"], values["v(vdd)"]
+        if nb < live or vdd - pb < live:
+            raise MeasureError(f"a bias line is dead at the {name} point (NB {nb:.3f} V, "
+                               f"PB {pb:.3f} V, supply {vdd:.3f} V)")
+        points[name] = values
+    mean, one = points["mean"], points["one"]
+    drift = abs(one["v(xdut.vlsf)"] - mean["v(xdut.vlsf)"]) * 1e3
+    if drift > hold_mv:
+        raise MeasureError(f"VLSF moves {drift:.3f} mV from the mean to the 1 level; "
+                           f"the bench holds it")
+    if one["v(xdut.tout)"] <= mean["v(xdut.tout)"]:
+        raise MeasureError(f"TOUT falls from the mean ({mean['v(xdut.tout)']:.4f} V) to the 1 "
+                           f"level ({one['v(xdut.tout)']:.4f} V): the photocurrent has the "
+                           f"wrong sign")
+    dark = points["dark"]["m2_ua"]
+    if dark <= 0:
+        raise MeasureError(f"M2 carries {dark:.3g} uA in the dark")
+    return {
+        "m2_dark_ua": dark,
+        "m2_mean_ua": mean["m2_ua"],
+        "m2_one_ua": one["m2_ua"],
+        "m2_ratio": one["m2_ua"] / dark,
+    }
+
+
 # LINK
 
 def link_eye(time, out, bits, start, unit_interval, latency=2.0, steps=100, reltol=0.0,
@@ -441,7 +487,7 @@ SETTLE_FIGURES = {"wake": "wake_ns", "rewake": "rewake_ns", "powerup": "settle_n
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gleam.measure")
-    parser.add_argument("bench", choices=["ac", "noise", "wake", "rewake", "powerup", "sim"])
+    parser.add_argument("bench", choices=["ac", "noise", "wake", "rewake", "powerup", "sim", "level"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--stop", default="1500n",
                         help="wake, rewake, powerup: the transient's stop time")
@@ -468,6 +514,8 @@ def main(argv=None):
             figures = measure_rewake(args.dir, _time(args.stop))
         elif args.bench == "powerup":
             figures = measure_powerup(args.dir, _time(args.stop), _time(args.ramp))
+        elif args.bench == "level":
+            figures = measure_level(args.dir)
         else:
             figures = measure_sim(args.dir)
     except NotSettled as error:

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from gleam import measure, raw
-from tests.cases.rawgen import powerup_case, wake_case, write_raw
+from tests.cases.rawgen import level_case, powerup_case, wake_case, write_raw
 
 
 # SINGLE POLE
@@ -289,3 +289,41 @@ def test_noise_sweep_short_of_the_band_fails():
     freq = np.logspace(4, np.log10(245.5e6), 441)
     with pytest.raises(measure.MeasureError, match="short of"):
         measure.band_power(freq, np.ones(len(freq)))
+
+
+# SIGNAL LEVEL
+
+@pytest.mark.parametrize("m2, ratio", [((72.0, 54.0, 36.0), 0.5), ((100.0, 60.0, 25.0), 0.25)])
+def test_level_known_answer(tmp_path, m2, ratio):
+    level_case(tmp_path, m2=m2)
+    figures = measure.measure_level(str(tmp_path))
+    assert figures["m2_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert figures["m2_dark_ua"] == pytest.approx(m2[0])
+    assert figures["m2_mean_ua"] == pytest.approx(m2[1])
+    assert figures["m2_one_ua"] == pytest.approx(m2[2])
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("swapped", "carries 10.000 uA, not 5 uA"),
+    ("dead", "bias line is dead at the one point"),
+    ("unheld", "VLSF moves 20.000 mV"),
+    ("inverted", "wrong sign"),
+    ("missing", "one.raw"),
+])
+def test_level_bad_runs_fail(tmp_path, kind, message):
+    level_case(tmp_path, kind=kind)
+    with pytest.raises((measure.MeasureError, raw.RawError), match=message):
+        measure.measure_level(str(tmp_path))
+
+
+def test_level_without_dark_current_fails(tmp_path):
+    level_case(tmp_path, m2=(0.0, 0.0, 0.0))
+    with pytest.raises(measure.MeasureError, match="in the dark"):
+        measure.measure_level(str(tmp_path))
+
+
+def test_level_garbled_file_fails_on_the_command_line(tmp_path, capsys):
+    level_case(tmp_path)
+    (tmp_path / "mean.raw").write_bytes(b"Title: gleam-link\nPlotname: Operating Point\n")
+    assert measure.main(["level", "--dir", str(tmp_path)]) == 1
+    assert "gleam.measure level" in capsys.readouterr().err

@@ -172,3 +172,33 @@ def tian_case(folder, loop, nodes, freq, gain, z_amp, z_return, volts=1.0, injec
     write_raw(f"{folder}/{loop}_current.raw", "AC Analysis", names,
               [freq, node, node, through], complex_values=True)
     return gain * z_amp / (z_amp + z_return)
+
+
+def level_case(folder, kind="good", m2=(72.0, 54.0, 36.0), vdd=1.62):
+    """dark.raw, mean.raw and one.raw of a level run: M2's current m2 (uA) at 0, 5 and 10 uA.
+
+    kind: good; swapped (the mean's and the 1 level's files exchanged); dead (NB at VSS at the
+    1 level); unheld (VLSF 20 mV lower at the 1 level); inverted (TOUT falls with the light);
+    missing (no one.raw).
+    """
+    idc = [0.0, 5.0, 10.0]
+    tout = [0.30, 0.30, 0.325]
+    vlsf = [0.12, 0.13, 0.13]
+    nb = [0.83, 0.83, 0.83]
+    if kind == "dead":
+        nb[2] = 0.0
+    if kind == "unheld":
+        vlsf[2] = 0.11
+    if kind == "inverted":
+        tout[2] = 0.275
+    names = ["v(xdut.nb)", "idc_ua", "m2_ua", "v(vdd)", "v(xdut.pb)", "v(xdut.tout)",
+             "v(xdut.vpost)", "v(xdut.vlsf)"]
+    files = ["dark", "mean", "one"]
+    if kind == "swapped":
+        files = ["dark", "one", "mean"]
+    for index, name in enumerate(files):
+        if kind == "missing" and name == "one":
+            continue
+        write_raw(f"{folder}/{name}.raw", "Operating Point", names,
+                  [[nb[index]], [idc[index]], [m2[index]], [vdd], [0.34], [tout[index]], [1.2],
+                   [vlsf[index]]])
