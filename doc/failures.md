@@ -262,6 +262,23 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   slip that a model row judges. The fault now narrows the buffer's follower in its schematic
   (narrow_follower), which the model's buffer_pole row catches.
 
+## Signal level
+
+- **M2 starves at the pattern's 1 level.** With VLSF following the replica's VLS, the level bench
+  (`signoff sim signoff/gleam-link.toml level --corner C --samples 0`: .op dark, at 5 uA, and at
+  10 uA with VLSF held at the 5 uA value) gives M2 72.3 uA dark and 16.3 uA at 10 uA at ss, an
+  m2_ratio of 0.226 against the project's 0.5; 0.498 at tt, 0.483 at ss_hot, 0.691 at ff and
+  0.521 at ff_cold. Cause: the replica sees no light, so the pattern's mean and its 1 level both
+  raise TOUT (25 mV for each 5 uA at ss), and the post-amplifier's extra low-frequency current
+  lands in M2. Fix: gl_dcr, which holds TOUT's mean at the replica's RT. Before it lands, each
+  corner's level deck was run as a scratch copy with an ideal DC loop (a behavioural source that
+  sets VLSF through 1 Ohm to VLS less 1000 times TOUT - RT, cut at the hold; the VLSF filter
+  resistor disconnected, since gl_dcr replaces the filter): m2_ratio 0.739 (tt), 0.585 (ss),
+  0.732 (ss_hot), 0.840 (ff) and 0.748 (ff_cold), from dark currents of 131.6, 73.6, 119.7,
+  207.5 and 138.2 uA; at ss 0.600 and 0.577 at VTUNE 0.6 and 1.2 V, at tt 0.748 and 0.730.
+  Every corner holds the row with the loop, so gl_replica's loop target and current sense were
+  not changed; the row m2_level fails until gl_dcr drives VLSF.
+
 ## Open hazard
 
 - **Two operating points.** A scratch `.op` of the whole receiver (the cells with zero-volt
