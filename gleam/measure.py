@@ -5,7 +5,9 @@ files in $SIGNOFF_DIR (or --dir) and prints `name = value` lines. Any missing, s
 inconsistent input ends the run with a message and a non-zero exit. A complete wake, rewake or
 powerup run in which the receiver does not settle (a dead bias line, an end outside the band, a
 drifting end) prints its time as inf with the figures that still stand, so that its row fails.
-A link run in which OUT carries no bits prints the bits it got wrong, not an error.
+A link run in which OUT carries no bits prints the bits it got wrong, not an error. The link's
+decision margin is OUT's noise from the sim bench's .noise runs, an estimate, since ngspice's
+devices are silent in transient; a missing, short or zero noise run fails the link run.
 """
 
 import argparse
@@ -350,17 +352,15 @@ def measure_powerup(folder, stop, ramp, band=0.02, span=200e-9, live=0.3, slope_
 
 # LINK
 
-def link_eye(time, out, bits, start, unit_interval, latency=2.0, steps=100, reltol=0.0,
-             vntol=0.0):
+def link_eye(time, out, bits, start, unit_interval, latency=2.0, steps=100, margin=0.0):
     """Bit errors and inner eye of OUT at its best sampling phase; a 1 pulls OUT low.
 
     Bit k is sent from start + k * unit_interval. OUT is sampled once a bit, at one phase from 0
     up to `latency` unit intervals after the bit's start (`steps` phases a unit interval), and
-    sliced at its own mean over the bits' span. A sample nearer the mid-level than
-    reltol * |mid| + vntol decides nothing and counts as an error: below the simulator's own
-    tolerance a dead receiver's faint copy of the input is not a signal. The best phase has the
-    fewest errors and, of those, the widest inner eye (lowest 0 less highest 1; negative when
-    closed).
+    sliced at its own mean over the bits' span. A bit is right only when its sample lies on its
+    own side of that mid-level by more than `margin` (volts); a sample on the mid-level, or
+    within the margin of it, is an error. The best phase has the fewest errors and, of those,
+    the widest inner eye (lowest 0 less highest 1; negative when closed).
     """
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)
@@ -369,6 +369,8 @@ def link_eye(time, out, bits, start, unit_interval, latency=2.0, steps=100, relt
         raise MeasureError("the pattern needs both 0 and 1 bits")
     if latency <= 0 or steps < 1:
         raise MeasureError("the phase search needs a positive latency and step count")
+    if not margin >= 0:
+        raise MeasureError(f"the decision margin must be zero or more, not {margin}")
     span = len(bits) * unit_interval
     last = start + (len(bits) - 1 + latency) * unit_interval
     if time[0] > start or time[-1] < last * (1 - 1e-9):
@@ -379,7 +381,6 @@ def link_eye(time, out, bits, start, unit_interval, latency=2.0, steps=100, relt
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
     window = np.interp(grid, time, out)
     mid = float(np.trapezoid(window, grid) / span)
-    margin = reltol * abs(mid) + vntol
     starts = start + np.arange(len(bits)) * unit_interval
     ones = bits == 1
     best = None
@@ -409,23 +410,158 @@ def _prbs7():
     return module
 
 
-def measure_sim(folder, latency=2.0, steps=100, reltol=1e-3, vntol=1e-6):
-    """The link over the second pattern; reltol and vntol are ngspice's defaults."""
+# DECISION MARGIN
+# OUT's noise at the pattern's two levels, from the sim bench's .noise runs: an estimate, since
+# ngspice's devices are silent in transient.
+LINK_NOISE_START_HZ = 10e3
+LINK_NOISE_STOP_HZ = 10e9     # the receiver passes well past 250 MHz
+ELECTRON = 1.602176634e-19    # C
+MARGIN_SIGMAS = 7
+HOLD_TOLERANCE = 1e-3         # V, a held node at a level against its value at the mean
+
+
+def span_power(freq, density, start=LINK_NOISE_START_HZ, stop=LINK_NOISE_STOP_HZ):
+    """Integral of a power density from exactly `start` to exactly `stop`.
+
+    The sweep must cover both ends; the density there is interpolated on log f.
+    """
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the noise sweep needs rising frequencies")
+    if freq[0] > start * (1 + 1e-9):
+        raise MeasureError(f"the noise sweep starts at {freq[0]:g} Hz, above {start:g} Hz")
+    if freq[-1] < stop:
+        raise MeasureError(f"the noise sweep ends at {freq[-1]:g} Hz, short of {stop:g} Hz")
+    inside = (freq > start) & (freq < stop)
+    edges = np.interp(np.log10([start, stop]), np.log10(freq), density)
+    grid = np.concatenate(([start], freq[inside], [stop]))
+    values = np.concatenate(([edges[0]], density[inside], [edges[1]]))
+    return float(np.trapezoid(values, grid))
+
+
+def shot_noise(freq, zt, current, start=LINK_NOISE_START_HZ, stop=LINK_NOISE_STOP_HZ):
+    """rms output voltage of the shot noise 2 q I at the input, through |Zt(f)|."""
+    if not current >= 0:
+        raise MeasureError(f"the photocurrent must be zero or more, not {current:g} A")
+    return float(np.sqrt(2 * ELECTRON * current * span_power(freq, np.abs(zt) ** 2, start, stop)))
+
+
+def level_noise(folder, level):
+    """Frequency, output and input noise densities of one level's .noise run (noiseLEVEL.raw)."""
+    spectra = raw.plot_named(raw.read(os.path.join(folder, f"noise{level}.raw")), "Noise Spectral")
+    return (spectra.scale, np.abs(spectra.find("onoise_spectrum")),
+            np.abs(spectra.find("inoise_spectrum")))
+
+
+def link_sigma(noise0, noise1, current1, start=LINK_NOISE_START_HZ, stop=LINK_NOISE_STOP_HZ):
+    """Sigma of the count: sqrt(max(sigma0^2, sigma1^2) + shot^2), in V, with its parts.
+
+    noise0 and noise1 are (freq, onoise, inoise) of the two levels; the shot noise is the 1
+    level's own, its DC photocurrent current1 through that level's Zt, onoise / inoise.
+    """
+    powers = []
+    for level, (freq, onoise, _) in enumerate((noise0, noise1)):
+        power = span_power(freq, onoise ** 2, start, stop)
+        if not power > 0:
+            raise MeasureError(f"OUT's noise at the {level} level is zero")
+        powers.append(power)
+    freq, onoise, inoise = noise1
+    if np.any(inoise <= 0):
+        raise MeasureError("the 1 level's input noise is zero somewhere: no transimpedance")
+    shot = shot_noise(freq, onoise / inoise, current1, start, stop)
+    sigma = float(np.sqrt(max(powers) + shot ** 2))
+    return {"sigma": sigma, "sigma0": float(np.sqrt(powers[0])),
+            "sigma1": float(np.sqrt(powers[1])), "shot": shot}
+
+
+def _levels(folder):
+    """The operating points at the mean and the two levels; held nodes must keep the mean's value."""
+    points = {}
+    for label in ("mean", "0", "1"):
+        plot = raw.plot_named(raw.read(os.path.join(folder, f"op{label}.raw")), "Operating")
+        points[label] = {name.lower(): float(plot.data[name][0]) for name in plot.names}
+        for name in ("v(out)", "iphoto"):
+            if name not in points[label]:
+                raise MeasureError(f"op{label}.raw has no {name}")
+    held = [name for name in points["mean"]
+            if name not in ("v(out)", "iphoto", "v(vdd)") and name in points["0"]]
+    if not held:
+        raise MeasureError("the operating points carry no held node")
+    for name in held:
+        for label in ("0", "1"):
+            if name not in points[label]:
+                raise MeasureError(f"op{label}.raw has no {name}")
+            drift = points[label][name] - points["mean"][name]
+            if abs(drift) > HOLD_TOLERANCE:
+                raise MeasureError(f"{name} moves {drift * 1e3:.3g} mV from the mean at the "
+                                   f"{label} level: the hold did not hold")
+    i0, i1, mean = (points[label]["iphoto"] for label in ("0", "1", "mean"))
+    if not (i0 >= 0 and i1 > i0 and abs(mean - (i0 + i1) / 2) <= 1e-3 * (i1 - i0)):
+        raise MeasureError(f"the photocurrents 0 level {i0:g} A, 1 level {i1:g} A and mean "
+                           f"{mean:g} A are not a pattern's levels")
+    return points
+
+
+def measure_sim(folder, latency=2.0, steps=100, sigmas=MARGIN_SIGMAS):
+    """The link over the second pattern, with a decision margin of `sigmas` times sigma.
+
+    Sigma is OUT's rms noise from the .noise runs at the pattern's 0 and 1 levels, 10 kHz to
+    exactly 10 GHz, the larger taken, with the 1 level's shot noise added in power. It is an
+    estimate: ngspice's devices are silent in transient, so the transient itself is noiseless.
+    """
     generator = _prbs7()
     bits = generator.pattern()
     period = generator.PERIOD
     if len(bits) < 2 * period or bits[:period] != bits[period:2 * period]:
         raise MeasureError("the generator does not send the pattern twice")
+    points = _levels(folder)
+    noise = link_sigma(level_noise(folder, 0), level_noise(folder, 1), points["1"]["iphoto"])
     plot = raw.plot_named(raw.read(os.path.join(folder, "sim.raw")), "Transient")
     start = generator.START + period * generator.UNIT_INTERVAL
     eye = link_eye(plot.scale, plot.find("v(out)"), bits[period:2 * period], start,
-                   generator.UNIT_INTERVAL, latency, steps, reltol, vntol)
+                   generator.UNIT_INTERVAL, latency, steps, sigmas * noise["sigma"])
     return {
         "bit_errors": eye["errors"],
         "eye_mv": eye["eye"] * 1e3,
+        "noise_sigma_mv": noise["sigma"] * 1e3,
+        "eye_margin_mv": (eye["eye"] - 2 * sigmas * noise["sigma"]) * 1e3,
+        "sigma0_mv": noise["sigma0"] * 1e3,
+        "sigma1_mv": noise["sigma1"] * 1e3,
+        "shot_mv": noise["shot"] * 1e3,
         "phase_ps": eye["phase"] * 1e12,
         "mid_mv": eye["mid"] * 1e3,
         "out_pp_mv": eye["swing"] * 1e3,
+    }
+
+
+# SUPPLY
+
+def measure_psrr(folder, low_hz=1e6, high_hz=100e6):
+    """|OUT/VDD| at low_hz and high_hz, and the input current that gives OUT as much at high_hz.
+
+    supply.raw is the AC run from VDD (the photodiode's AC off), zt.raw the one from the
+    photodiode (VDD's AC off); the input-referred figure is |OUT/VDD| / |Zt|, in nA per mV.
+    """
+    supply = raw.plot_named(raw.read(os.path.join(folder, "supply.raw")), "AC")
+    light = raw.plot_named(raw.read(os.path.join(folder, "zt.raw")), "AC")
+    if len(supply) != len(light) or np.any(supply.scale != light.scale):
+        raise MeasureError("the supply and transimpedance runs have different sweeps")
+    freq = supply.scale
+    drive = supply.find("v(vdd)")
+    if np.any(np.abs(drive) <= 0):
+        raise MeasureError("VDD carries no AC in the supply run")
+    if np.any(np.abs(light.find("v(vdd)")) > 0):
+        raise MeasureError("VDD carries AC in the transimpedance run")
+    gain = supply.find("v(out)") / drive
+    zt = light.find("v(out)")
+    if np.any(np.abs(zt) <= 0):
+        raise MeasureError("the transimpedance run gives no output")
+    at_high = 10 ** (level_db(freq, gain, high_hz) / 20)
+    return {
+        "supply_gain_1m": 10 ** (level_db(freq, gain, low_hz) / 20),
+        "supply_gain_100m": at_high,
+        "supply_na_per_mv": at_high / 10 ** (level_db(freq, zt, high_hz) / 20) * 1e6,
     }
 
 
@@ -441,7 +577,8 @@ SETTLE_FIGURES = {"wake": "wake_ns", "rewake": "rewake_ns", "powerup": "settle_n
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gleam.measure")
-    parser.add_argument("bench", choices=["ac", "noise", "wake", "rewake", "powerup", "sim"])
+    parser.add_argument("bench", choices=["ac", "noise", "wake", "rewake", "powerup", "sim",
+                                          "psrr"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--stop", default="1500n",
                         help="wake, rewake, powerup: the transient's stop time")
@@ -468,6 +605,8 @@ def main(argv=None):
             figures = measure_rewake(args.dir, _time(args.stop))
         elif args.bench == "powerup":
             figures = measure_powerup(args.dir, _time(args.stop), _time(args.ramp))
+        elif args.bench == "psrr":
+            figures = measure_psrr(args.dir)
         else:
             figures = measure_sim(args.dir)
     except NotSettled as error:
