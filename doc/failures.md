@@ -241,10 +241,10 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   simulator's tolerance (about 1 uV) as its only margin, so at ss with 40 uA of ambient light it
   counted no error on an eye of 0.004 mV (DR26). A bit is now an error within 7 sigma of the
   slicing level, sigma being OUT's noise from .noise runs at the pattern's 0 and 1 levels (the
-  mean's VLSF held), 10 kHz to exactly 10 GHz, the larger taken, with the 1 level's shot noise;
-  a zero or missing noise run fails. At ss with 40 uA the count is 95 bits (eye 0.0018 mV,
-  sigma 0.069 mV: OUT sits at VSS); with no ambient light sigma is 1.14 mV at tt, 1.44 mV at ss and 0.89 mV at
-  ff, and every corner keeps 0 errors (`signoff sim signoff/gleam-link.toml sim --corner C
+  mean's VLSF held), 10 kHz to exactly 10 GHz, the larger taken, with the 1 level's shot noise; a
+  zero or missing noise run fails. At ss with 40 uA the count is 95 bits (eye 0.0018 mV, sigma
+  0.069 mV: OUT sits at VSS); with no ambient light sigma is 1.14 mV at tt, 1.44 mV at ss and 0.89
+  mV at ff, and every corner keeps 0 errors (`signoff sim signoff/gleam-link.toml sim --corner C
   --samples 0`, with `--at iamb=40u` at ss).
 
 ## Model
