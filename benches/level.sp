@@ -13,6 +13,8 @@ xdut vdd 0 iin out pd vtune gl_rx
 * value through 1 Ohm. One vhold/rhold pair here and one group in HOLD per node.
 vhold hold 0 dc 0
 rhold hold xdut.vlsf 1e15
+vholdd holdd 0 dc 0
+rholdd holdd xdut.vdc 1e15
 
 * M2 PROBE
 * Extraction renumbers gl_postamp's devices, so M2's current is read off a copy of one unit whose
@@ -24,7 +26,7 @@ em2s pm2s 0 xdut.vpost 0 1
 xpm2 pm2d pm2g pm2s pm2s sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save v(vdd) v(xdut.nb) v(xdut.pb) v(xdut.tout) v(xdut.vpost) v(xdut.vlsf) v(xdut.xpost.y) v(xdut.xpost.d2)
+save v(vdd) v(xdut.nb) v(xdut.pb) v(xdut.tout) v(xdut.vpost) v(xdut.vlsf) v(xdut.vdc) v(xdut.xpost.y) v(xdut.xpost.d2)
 save @m.xpm2.msky130_fd_pr__pfet_01v8[id] @rpd[i]
 
 * DARK
@@ -45,6 +47,9 @@ write mean.raw idc_ua m2_ua v(vdd) v(xdut.nb) v(xdut.pb) v(xdut.tout) v(xdut.vpo
 let v0 = v(xdut.vlsf)
 alter vhold dc = $&v0
 alter rhold = 1
+let v0 = v(xdut.vdc)
+alter vholdd dc = $&v0
+alter rholdd = 1
 
 * PATTERN'S 1 LEVEL
 alter ipd dc = 10u

@@ -19,6 +19,8 @@ ilev pda 0 dc 0 ac 1
 * and the written operating points follow. Open (1e15) but at the levels.
 vhold_vlsf hold_vlsf 0 dc 0
 rhold_vlsf hold_vlsf xdut.vlsf 1e15
+vhold_vdc hold_vdc 0 dc 0
+rhold_vdc hold_vdc xdut.vdc 1e15
 
 * LEVELS AND NOISE
 * The .op at the mean light (iamb + ipp/2) sets the held nodes; .op and .noise at the 0 level
@@ -31,7 +33,7 @@ rhold_vlsf hold_vlsf xdut.vlsf 1e15
 * bits are counted over the second (417.5 to 735 ns), and the run goes on 5 ns more for the
 * sampling phase, which may lag its bit by up to two bits.
 .control
-set held = ( vlsf )
+set held = ( vlsf vdc )
 set keep = ( )
 foreach node $held
   set keep = ( $keep v(xdut.$node) )

@@ -11,7 +11,8 @@ vpd pd 0 0
 XBIAS vdd 0 pd pdb nb pb gl_bias
 XTIA vdd 0 iin rfi tout pd pdb pb nb vlsf gl_tia
 XPOST vdd 0 tout vpost pd pdb nb vtune pg gl_postamp
-XREP vdd 0 pd pdb nb pb pg vls vlsr vlsf gl_replica
+XREP vdd 0 pd pdb nb pb pg vls vlsr rt gl_replica
+XDCR vdd 0 pd pdb nb pb tout rt vls vlsf iin vdc gl_dcr
 XBUF vdd 0 vpost out pd pdb nb gl_buffer
 
 * ESTIMATED WIRE LOADS

@@ -1,4 +1,4 @@
-.subckt gl_dcr VDD VSS PD PDB NB PB TOUT RT VLSO VLSF IIN
+.subckt gl_dcr VDD VSS PD PDB NB PB TOUT RT VLSO VLSF IIN VDC
 
 * LIGHT SOURCE
 * Light only pulls current out of IIN, so a source of its own gives it back and carries only

@@ -4,7 +4,7 @@ XBIAS VDD VSS PD PDB NB PB gl_bias
 XTIA VDD VSS IIN IIN TOUT PD PDB PB NB VLSF gl_tia
 XPOST VDD VSS TOUT VPOST PD PDB NB VTUNE PG gl_postamp
 XREP VDD VSS PD PDB NB PB PG VLS VLS RT gl_replica
-XDCR VDD VSS PD PDB NB PB TOUT RT VLS VLSF IIN gl_dcr
+XDCR VDD VSS PD PDB NB PB TOUT RT VLS VLSF IIN VDC gl_dcr
 XBUF VDD VSS VPOST OUT PD PDB NB gl_buffer
 
 * ESTIMATED WIRE LOADS

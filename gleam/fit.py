@@ -147,9 +147,12 @@ def find_devices(text):
 FIXTURES = {
     "t": ("xt vdd 0 t_iin t_iin t_tout pd pdb t_pb t_nb t_vls gl_tia",
           [("iin", "iin"), ("tout", "xdut.tout"), ("nb", "xdut.nb"), ("pb", "xdut.pb")]),
-    # the replica hangs on the post-amplifier's PG line, as in the receiver
+    # the replica hangs on the post-amplifier's PG line, as in the receiver, and its VLS line
+    # reaches the main level shift through gl_dcr's filter, whose loop rests off (TOUT = RT)
     "p": ("xp vdd 0 p_tout p_vpost pd pdb p_nb vtune ppg gl_postamp\n"
-          "xr vdd 0 pd pdb p_nb p_pb ppg rvls rvls rvlsf gl_replica",
+          "xr vdd 0 pd pdb p_nb p_pb ppg rvls rvls rrt gl_replica\n"
+          "xd vdd 0 pd pdb p_nb p_pb rrt rrt rvls rvlsf d_iin d_vdc gl_dcr\n"
+          "vd_iin d_iin 0 dc 0.8",
           [("tout", "xdut.tout"), ("vpost", "xdut.vpost"), ("nb", "xdut.nb"), ("pb", "xdut.pb")]),
     "b": ("xb vdd 0 b_vpost b_out pd pdb b_nb gl_buffer",
           [("vpost", "xdut.vpost"), ("out", "out"), ("nb", "xdut.nb")]),
@@ -222,7 +225,9 @@ vpnb pnb 0 {v['xdut.nb']}
 vrnb rnb 0 dc {v['xdut.nb']} ac 1
 vrpb rpb 0 {v['xdut.pb']}
 xp vdd 0 pi po pd pdb pnb vtune ppg gl_postamp
-xr vdd 0 pd pdb rnb rpb ppg rvls rvls rvlsf gl_replica
+xr vdd 0 pd pdb rnb rpb ppg rvls rvls rrt gl_replica
+xd vdd 0 pd pdb rnb rpb rrt rrt rvls rvlsf diin dvdc gl_dcr
+vdiin diin 0 dc {v['iin']}
 cpo po 0 {c_vpost:g}
 * buffer: VPOST held, OUT into its load
 vbi bi 0 dc {v['xdut.vpost']} ac 1
