@@ -1,7 +1,9 @@
 gleam-link powerup: start-up from a supply ramp, 0 to VDD in 10 us, with PD held low
 .include cells/gl_rx.spice
 .include benches/common.spice
-ipd pda 0 0
+* ambient light: a DC photocurrent, pulling current out of IIN
+.param iamb=0
+ipd pda 0 {iamb}
 vpd pd 0 0
 
 * RAMPED SUPPLIES

@@ -3,7 +3,9 @@ gleam-link rewake: a short power-down of an awake receiver, then the wake that f
 .include benches/supply.spice
 .include benches/common.spice
 .param pdhigh=40n
-ipd pda 0 0
+* ambient light: a DC photocurrent, pulling current out of IIN
+.param iamb=0
+ipd pda 0 {iamb}
 
 * PD high until 200 ns wakes the receiver from the power-down DC point; PD is high again from
 * 1000 ns for pdhigh, and the wake after that fall is timed against the .op value (PD low)

@@ -2,7 +2,9 @@ gleam-link wake: power-down current, wake time, active power and the dark operat
 .include cells/gl_rx.spice
 .include benches/supply.spice
 .include benches/common.spice
-ipd pda 0 0
+* ambient light: a DC photocurrent, pulling current out of IIN
+.param iamb=0
+ipd pda 0 {iamb}
 * PD high until 200 ns, then low: the transient starts from the power-down DC point, while
 * the op analysis takes the source's DC value (PD low) for the final, dark value.
 vpd pd 0 dc 0 pulse({vdd} 0 200n 200p 200p 10u 20u)

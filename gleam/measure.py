@@ -543,7 +543,8 @@ def _levels(folder):
                 raise MeasureError(f"{name} moves {drift * 1e3:.3g} mV from the mean at the "
                                    f"{label} level: the hold did not hold")
     i0, i1, mean = (points[label]["iphoto"] for label in ("0", "1", "mean"))
-    if not (i0 >= 0 and i1 > i0 and abs(mean - (i0 + i1) / 2) <= 1e-3 * (i1 - i0)):
+    # the dark 0 level may read a rounding error below zero (-7e-21 A seen at ss)
+    if not (i1 > i0 >= -1e-3 * (i1 - i0) and abs(mean - (i0 + i1) / 2) <= 1e-3 * (i1 - i0)):
         raise MeasureError(f"the photocurrents 0 level {i0:g} A, 1 level {i1:g} A and mean "
                            f"{mean:g} A are not a pattern's levels")
     return points
