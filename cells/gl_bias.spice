@@ -48,14 +48,15 @@ XMCN2_29 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMCN2_30 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN2_31 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN2_32 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCORE1 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6 ; 4.5 kOhm each, 20 uA a core
-XRCORE2 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6
-XRCORE3 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6
-XRCORE4 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6
-XRCORE5 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6
-XRCORE6 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6
-XRCORE7 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6
-XRCORE8 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.6
+* Alone at tt, ss, ff: 4.47, 4.91, 3.97 kOhm each (the undrawable w=1, l=12.6: 4.47, 4.90, 3.98)
+XRCORE1 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21 ; 4.47 kOhm each, 20 uA a core; 1.41 um, less mismatch than 1 um
+XRCORE2 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
+XRCORE3 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
+XRCORE4 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
+XRCORE5 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
+XRCORE6 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
+XRCORE7 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
+XRCORE8 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
 XMCP3_1 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PB units, diode
 XMCP3_2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP3_3 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,9 +105,11 @@ XMPBDC PBC PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 * LINE FILTERS
 * With their gate loads (estimated from gate area) NB's corner sits near 4 MHz, for noise, and
 * PB's near 12 MHz, so that the TIA loads settle before the replica loop takes VLS over.
-XRNB NBC NB VSS sky130_fd_pr__res_high_po w=1 l=90 ; about 30 kOhm, NB load about 0.75 pF
+* Alone at tt, ss, ff: RNB 29.6, 32.2, 26.5 kOhm (the undrawable w=1, l=90: 29.6, 32.4, 26.4);
+* RPB 7.52, 8.20, 6.73 kOhm (w=1, l=22: 7.53, 8.24, 6.70). Both carry no DC current: 0.69 um, least area.
+XRNB NBC NB VSS sky130_fd_pr__res_high_po w=0.69 l=61.76 ; 29.6 kOhm, NB load about 0.75 pF
 XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; about 0.6 pF
-XRPB PBC PB VSS sky130_fd_pr__res_high_po w=1 l=22 ; about 7.5 kOhm, PB load about 1 pF
+XRPB PBC PB VSS sky130_fd_pr__res_high_po w=0.69 l=14.86 ; 7.52 kOhm, PB load about 1 pF
 XCPB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; about 0.5 pF
 
 * LINE CLAMPS

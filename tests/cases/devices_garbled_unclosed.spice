@@ -1,0 +1,3 @@
+* A block that never ends
+.subckt gl_open A B
+XR A B B sky130_fd_pr__res_high_po w=1.41 l=3.13
