@@ -48,15 +48,18 @@ XMCN2_29 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XMCN2_30 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN2_31 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN2_32 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Alone at tt, ss, ff: 4.47, 4.91, 3.97 kOhm each (the undrawable w=1, l=12.6: 4.47, 4.90, 3.98)
-XRCORE1 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21 ; 4.47 kOhm each, 20 uA a core; 1.41 um, less mismatch than 1 um
+* Four 1.41 um and four 0.69 um units: their width and end terms move oppositely over the
+* corners, so together they keep the undrawable w=1, l=12.6 (4.47, 4.90, 3.98 kOhm a unit at tt,
+* ss, ff) within 0.1 %: 4.47, 4.89, 3.98. All 1.41 um gave 4.91 kOhm at ss and 3.97 at ff, 0.6 %
+* more current at ff and 0.1 nA more noise at the ff crossing (Design failures).
+XRCORE1 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21 ; 4.47 kOhm each, 20 uA a core
 XRCORE2 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
 XRCORE3 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
 XRCORE4 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
-XRCORE5 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
-XRCORE6 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
-XRCORE7 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
-XRCORE8 SRC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=18.21
+XRCORE5 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.38 ; 4.47 kOhm each
+XRCORE6 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.38
+XRCORE7 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.38
+XRCORE8 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.38
 XMCP3_1 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PB units, diode
 XMCP3_2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP3_3 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -54,6 +54,16 @@ below) that were run while each block was designed.
   comes from the replica loop's capacitor node, and the bias core was quietened (below).
 - **Buffer tail in triode at ss.** With VPOST at 0.9 V at ss, OUT is 0.12 V and the tail is out
   of saturation. With VPOST near 1.25 V at ss the tail keeps 317 mV of margin there.
+- **Drawable core resistors moved the ff current.** The ten bias resistors at w = 1 um and the
+  buffer's 20 um tail resistor have no generator width (DR25). Redrawn at 1.41 um (core), 0.69 um
+  (line filters) and four 5.73 um units (tail), each value held at tt, but the core units, alone,
+  read 4.91 kOhm at ss and 3.97 at ff against 4.90 and 3.98: the head resistance, which has no
+  temperature coefficient, and the width bias weigh less at 1.41 um. At ff that is 0.5 % more NB
+  current, and the noise at fast transistors, low passives, 1.62 V, 85 C rose from 119.99 to
+  120.08 nA, over its limit (`signoff sim signoff/gleam-link.toml noise --corner ff --at vdd=1.62
+  --at temp=85 --samples 0`, the run folder's deck with the cells swapped). At 0.69 um a unit
+  drifts the other way, so four units of each in parallel hold 4.47, 4.89 and 3.98 kOhm: 119.92 nA,
+  and NB's unit current within 0.2 % of the first cut at tt, ss and ff.
 
 ## Whole receiver
 
