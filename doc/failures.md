@@ -169,6 +169,43 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   the rerun of the wake bench described above gives 104.3 mV, and the other crossing figures on
   the pending list were replaced by the reruns' figures (noise 76.4 nA, not 76.5, and the like).
 
+## VTUNE trim range
+
+The rows at VTUNE 0.6 and 1.2 V (DR24) from `signoff sim signoff/gleam-link.toml wake --corner C
+--samples 0 --at vtune_nom=0.6,1.2` at the five corners; the attempts below were tried as signoff
+runs of a changed gl_bias, or as the saved run folders' own decks (extracted core) with the
+schematic cells swapped and the sign-off's .spiceinit (scratch).
+
+- **M1 margin at VTUNE 0.6 V and post-amplifier margin at 1.2 V.** M1 keeps 42.6 mV at ss and
+  46.8 mV at ff_cold at 0.6 V, the post-amplifier 47.4 mV at ss at 1.2 V (50 mV asked). VTUNE moves
+  I_Y, so Y and with it VPOST: M1's margin falls at the low end, the post-amplifier's at the high
+  end, and at ss their sum (V_S less M2's V_SG and the two V_DSAT, 160 to 167 mV) is about 10 mV
+  short of holding both at both ends. Attempt 1, NB's units about 2.5 % low (a 0.42/2 trim diode
+  beside the NB reference): post-amplifier 55.1 mV at ss and 1.2 V, noise at the ff crossing
+  118.0, 118.6 and 119.2 nA at 0.6, 0.9 and 1.2 V (scratch), M1 40.9 mV at ss and 0.6 V; but at ff
+  the weaker sink leaves the replica's level-shift source nearly off (VLS 1.49 V at 0.6 V), and
+  the replica loop's gain falls from 22.1 to 6.4 dB, its crossing from 4.43 to 0.74 MHz (stb bench
+  at ff), with OUT still drifting 0.10 mV/us at the end of the wake run at 0.9 V. Not adopted. Attempt 2,
+  every bias current about 6 % lower (core units 3 % longer, scratch): post-amplifier 53.7 mV at
+  ss and 1.2 V, M1 41.1 mV at ss and 0.6 V; at ff VLS reaches 1.50 to 1.57 V, the loop loses M2's
+  current (54.5 uA in the replica's M2 at 0.6 V) and M1 falls to 45.7 mV there. Not adopted.
+  Attempt 3, in a scratch copy of gl_replica only, M2's target lowered from 1.6 to 1.33 NB units
+  (24 up-mirror units in place of 20): M1 47.9 mV at ss and 58.8 mV at ff_cold at 0.6 V,
+  post-amplifier 64.6 mV at ss and 1.2 V; with 28 units (1.14 NB units) M1 51.6 mV at ss, every
+  margin at least 51.6 mV at both ends; in both the loop rails at ff at 0.6 V (VLS 1.59 and
+  1.67 V, the replica's M2 at 48.6 uA against targets of 40 and 35 uA). Not committed: gl_replica's
+  target is being changed for M2's current under light, and the level shift has no room at ff.
+  Left failing. With this revision every margin holds from VTUNE 0.67 to 1.13 V at the five
+  corners (`--at vtune_nom=0.67,1.13`: M1 50.9 mV at ss and 53.8 mV at ff_cold at 0.67 V, the
+  post-amplifier 50.4 mV at ss at 1.13 V; the scratch .op gives 49.6 mV for M1 at ss at 0.66 V and
+  49.9 mV for the post-amplifier at 1.14 V).
+- **Noise at the ff crossing above 0.92 V.** The noise at fast transistors, low passives, 1.62 V
+  and 85 C rises with VTUNE: 119.17 nA at 0.6 V, 119.92 at 0.9, 119.99 at 0.92, 120.02 at 0.93,
+  120.60 at 1.13 and 120.67 at 1.2 (`signoff sim signoff/gleam-link.toml noise --corner ff --at
+  vdd=1.62 --at temp=85 --at vtune_nom=... --samples 0`). Attempt 1 above took it to 119.2 nA at
+  1.2 V, at the cost of the replica loop's gain at ff. No fix here; the noise margin (DR23, DR32)
+  is the DC loop's work.
+
 ## Drawn core
 
 - **Generator cells without contacts.** With `units microns` set, the kit's generators
