@@ -24,8 +24,8 @@ XRIB2 rib GB VSS sky130_fd_pr__res_high_po w=0.35 l=18
 * the pair stays near weak inversion and leaves its tail some room there. The TOUT side is three
 * times wider, so that the loop rests off until TOUT stands about 37 mV (7 uA) above RT: four
 * sigma of the main path's offset against the replica and of the pair's own, so that no dark
-* receiver turns the light source on. The second stage swings VDC up to VDD, which the pair's own output
-* cannot reach, so the light source turns fully off in the dark.
+* receiver turns the light source on. The second stage swings VDC up to VDD, which the pair's
+* own output cannot reach, so the light source turns fully off in the dark.
 XMA VO GB PS VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB DB GA PS VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMDB DB DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,30 +33,37 @@ XMOB VO DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58
 XMS2 VDC VO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2A VDC PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two tail units, 4 uA
 XML2B VDC PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* slow tail: a long stack on PB, about 20 nA
+* slow tail: a long stack on PB, about 13 nA
 XMTS1 PS PB ts1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS2 ts1 PB ts2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS3 ts2 PB ts3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTS4 ts3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fast tail: four 10/1.2 units on PF (about 2.5 uA each) while the loop acquires. PB's
-* overdrive would need 0.25 V under the pair, which has about 0.15 V at tt, so the fast tail and
-* the detector's reference take a line of their own in weak inversion.
+XMTS4 ts3 PB ts4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS5 ts4 PB ts5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS6 ts5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fast tail: one 10/1.2 unit on PF (about 2.5 uA) while the loop acquires. PB's overdrive would
+* need 0.25 V under the pair, which has about 0.15 V at tt, so the fast tail and the detector's
+* reference take a line of their own in weak inversion.
 XMTFA PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTFB PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTFC PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMTFD PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSWF TF FB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPFD PF PF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; an eighth of an NB unit
 
 * LOOP CAPACITOR
-* Miller, from VDC back to VO: the slow tail's 0.3 uS into 1.5 pF puts the corner in the signal
-* path near 50 kHz at 50 uA, where the light source's gain is highest. PMOS gates in a well of
-* their own on VDC, so that they sit in inversion in the dark and in accumulation when lit.
-XCMA VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCMB VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCMC VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCMD VDC VO VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Miller, from VDC back to VO, about 3 pF: the slow tail puts the loop's crossing, the signal
+* path's low corner, at 12 to 77 kHz on 20 to 50 uA of light (stb_dcr bench, ss, tt, ff). PMOS
+* gates in a well of their own on VDC, so that they sit in inversion in the dark and in
+* accumulation when lit. The zero's 38 kOhm, against the second stage's 20 kOhm, gives the fast
+* mode its margin (112 deg or more at 50 uA).
+XRZA VO rz VSS sky130_fd_pr__res_high_po w=0.35 l=18
+XRZB rz VOZ VSS sky130_fd_pr__res_high_po w=0.35 l=18
+XCMA VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMB VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMC VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMD VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCME VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMF VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMG VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMH VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VLS FILTER
 * The main level shift takes the replica's VLS through 9 kOhm and about 2 pF of gate
@@ -70,13 +77,13 @@ XCVPA VDD VLSF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40
 XCVPB VDD VLSF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * LEVEL DETECTOR
-* A copy of the TOUT side against one fast-tail unit, which runs about a fifth hotter than
-* those under the pair (0.3 of the tail): it wins while TOUT is no more than about 15 mV above
+* A copy of the TOUT side against 0.3 of a fast-tail unit, which runs about a fifth hotter than
+* the one under the pair (0.36 of the tail): it wins while TOUT is no more than about 15 mV above
 * the pair's balance, which holds at the end of a lit acquisition and at once in the dark. The
 * reference shares the fast tail's switch, so that in the slow mode the copy wins and INS holds
 * the latch cleared.
 XMXB XB DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRB XB PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRB XB PF TF VDD sky130_fd_pr__pfet_01v8 w=3 l=1.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * INS = NOR(XB, BOFF). Its pull-up is weak and loaded, about 0.3 us, so that the acquisition
 * ends only once the replica has settled too; it is a filter on the detector, and any pass out
 * of the window restarts it.

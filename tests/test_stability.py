@@ -282,6 +282,8 @@ def test_stb_deck_mirrors_gl_rx():
     rfi = tia_ports.index("rfi")
     replica_ports = (ROOT / "cells" / "gl_replica.spice").read_text().lower().split("\n")[0].split()[2:]
     replica_gate = replica_ports.index("vls")
+    dcr_ports = (ROOT / "cells" / "gl_dcr.spice").read_text().lower().split("\n")[0].split()[2:]
+    dcr_input = dcr_ports.index("tout")
 
     expected = set()
     body = rx[1:next(index for index, line in enumerate(rx) if line.startswith(".ends"))]
@@ -293,6 +295,9 @@ def test_stb_deck_mirrors_gl_rx():
         if mapped[-1] == "gl_replica":
             assert mapped[1 + replica_gate] == "vls"
             mapped[1 + replica_gate] = "vlsr"
+        if mapped[-1] == "gl_dcr":
+            assert mapped[1 + dcr_input] == "tout"
+            mapped[1 + dcr_input] = "toutd"
         expected.add(tuple(mapped))
     deck = _elements((ROOT / "benches" / "stb.sp").read_text().splitlines()[1:])
     blocks = {tuple(tokens) for tokens in deck if tokens[0][0] in "xc"}
@@ -301,3 +306,5 @@ def test_stb_deck_mirrors_gl_rx():
     assert ["itia_probe", "0", "iin", "dc", "0", "ac", "0"] in deck
     assert ["vrep_probe", "vlsr", "vls", "dc", "0", "ac", "0"] in deck
     assert ["irep_probe", "0", "vlsr", "dc", "0", "ac", "0"] in deck
+    assert ["vdcr_probe", "toutd", "tout", "dc", "0", "ac", "0"] in deck
+    assert ["idcr_probe", "0", "toutd", "dc", "0", "ac", "0"] in deck
