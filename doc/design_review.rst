@@ -165,3 +165,78 @@ The latest result of each is kept in the project's review table, Review status.
      - medium
      - The replica post-amp drains into its own VPOST copy, and both M2 drains sit on matched sense diodes.
      - project row post_saturation at every corner
+   * - DR22
+     - Light moves the DC point that the replica cannot see: at ss the pattern's 1 level drops M2
+       from 72 to 16 uA and raises Zt by 6.8 dB, and OUT reaches VSS at 25 (ss) to 50 uA (ff) of
+       ambient light.
+     - high
+     - Rows at the pattern's mean; M2's share at the 1 level; gl_dcr, a slow loop with a light
+       source of its own into IIN, takes ambient light out.
+     - light bench (light_link at 0, 20 and 50 uA, light_pp, light_mismatch); level bench
+       (m2_level); rows zt_mean, bw_mean, peaking_mean, noise_mean
+   * - DR23
+     - The noise row holds by 0.01 nA at the ff, 1.62 V, 85 C crossing and fails there at VTUNE
+       1.2 V (120.7 nA).
+     - high
+     - A 110 nA target; the trim range limited to what the crossing holds.
+     - project rows noise_crossing and noise_crossing_trim; noise bench share figures
+   * - DR24
+     - The VTUNE ends break the M1 and post-amplifier margins (46.8 and 47.6 mV), and COUNT 34 at
+       100 MHz raises READY before OUT is valid at ff and VTUNE 0.6 V.
+     - medium
+     - The datasheet's trim range is what the trim rows hold; COUNT from the worst wake over the
+       range with mismatch.
+     - project rows m1_, post_, tail_saturation_trim, wake_trim, wake_trim_mismatch (30 samples
+       at ff, VTUNE 0.6 V)
+   * - DR25
+     - gl_replica holds its VLSF filter on a MIM capacitor, off the specification's device list,
+       and gl_bias and gl_buffer use resistor widths that the kit's generator cannot draw.
+     - medium
+     - MOS gate capacitance; every res_high_po at a drawable width, wider as units in parallel.
+     - pytest tests/test_devices.py over every cell; power row at tt
+   * - DR26
+     - The link count slices with the simulator's tolerance as its only margin, so an eye of
+       0.004 mV counts as error-free.
+     - high
+     - A bit within 7 sigma of the slicing level is an error, sigma from .noise runs in the same
+       deck.
+     - locked rows link and link_mismatch; pytest: a known eye and sigma at the 7-sigma line,
+       both orders of the levels
+   * - DR27
+     - Supply ripple is amplified: OUT/VDD is 2.2 at 100 MHz at tt.
+     - low
+     - A psrr bench whose figures the datasheet states; no bound.
+     - psrr bench (supply_gain_1m, supply_gain_100m, supply_na_per_mv), reported rows
+   * - DR28
+     - A slow loop reset at every PD edge needs about 6 us to take up 50 uA, and no reset fires
+       at power-up with PD low.
+     - high
+     - gl_dcr acquires in a fast mode set by PD or by the bias being down, at power-up too, and
+       ended by a level detector on its own error.
+     - project rows wake_light, rewake_light, startup_light; dark wake rows with 30 samples
+   * - DR29
+     - A one-sided loop with a threshold above four sigma of the main-to-replica offset leaves
+       the pattern's mean uncancelled.
+     - high
+     - The plan's two-sided loop on VLSF was built and broke the dark wake with its offsets
+       (Design failures, Light); gl_dcr is one-sided with a 7 uA threshold, and the M2 row that
+       the finding predicts to fail is open.
+     - level bench (m2_level); light rows; link_mismatch
+   * - DR30
+     - A drawn parent is extracted flat, so a macro could not be broken at RFI or at the loops'
+       gates.
+     - medium
+     - The wiring between blocks is a leaf of its own (next step); gl_dcr's loop is broken at its
+       input, where it is active.
+     - stb bench (tia_pm, replica_pm); stb_dcr bench (dcr_pm, dcr_pm_fast)
+   * - DR31
+     - Sigma over 250 MHz at the dark point understates OUT's noise (0.76 against 0.41 mV at tt)
+       and leaves out the 1 level's gain and shot noise.
+     - high
+     - Sigma to 10 GHz at both levels, the larger taken, plus the 1 level's shot noise.
+     - sim bench noise_sigma_mv, sigma0_mv, sigma1_mv, shot_mv; pytest
+   * - DR32
+     - A 105 nA noise target has no affordable lever.
+     - medium
+     - 110 nA, first by taking the replica's share out of the band.
+     - noise bench at every corner, the crossing and both VTUNE ends; pending until met

@@ -344,3 +344,49 @@ schematic cells swapped and the sign-off's .spiceinit (scratch).
   every corner and in every mismatch sample of the CI run (Zt 70.3 dBOhm at the lowest of 150 ac
   runs), but a changed deck can land the other way. The wake, rewake and powerup benches start
   from states that PD or the supply force, so only the ac, noise and stb benches rest on it.
+
+## Light
+
+Figures in this section are from scratch decks on the sign-off's corner headers with the
+extracted gl_tia and gl_postamp, wake deck with PD falling at 200 ns, or from `signoff sim
+signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
+
+- **The main level shift has no room for light at ss.** With 55 uA pulled out of IIN (ambient
+  50 uA and the pattern's mean), TOUT stays 66 mV above RT even with VLSF forced to 0.01 V (a
+  .dc of VLSF at ss). A loop on VLSF alone cannot serve ss; gl_dcr has a light source of its own.
+- **Two-sided loop on VLSF, attempt 1: separate slow and fast transconductors.** The dark wake
+  ended in the fast mode's equilibrium and then drifted to the slow one's: the two pairs' offsets
+  differ (TOUT 2 mV and 11 mV below RT at ff), OUT moved 6 mV after 600 ns, and the wake failed at
+  ss and ff. With mismatch the two pairs would differ by about 5 mV more.
+- **Attempt 2: one transconductor, its tail switched.** The slow equilibrium sat 0.9 (tt), +4.4
+  (ss) and 5.3 mV (ff) off RT, but at ss its mirror's output, at VLSF's 0.13 V, is in triode at the
+  fast tail's current and put the fast equilibrium 13 mV above RT. The wake failed at ss and
+  ss_hot; the switched tail also kicks VLSF by the mirror node's charge (about 2 to 5 mV).
+- **Attempt 3: the light source with a 1 uA standing sink, so that the loop works in the dark.**
+  The source's gate starts at VDD and must fall by a threshold before any current flows; at the
+  small error that the standing current leaves, the fast mode took 700 ns at ff. The dark wake
+  failed.
+- **Adopted: the light source rests off in the dark.** The pair's TOUT side is three times wider,
+  so the loop acts only above about 37 mV (7 uA), four sigma of the offsets; the dark wake is the
+  replica's as before (233, 223, 266, 363 and 231 ns at tt, ss, ss_hot, ff, ff_cold). The
+  pattern's mean is not taken out, so M2 keeps 0.226 of its dark current at ss at the 1 level
+  (level bench), which is open on the pending list.
+- **Power-down current 36 uA.** TOUT and RT rest at VSS, so the pair was fully on between the
+  VDC clamp and the mirror's clamp. The mirror's common source now opens in power-down (XMNS) and
+  the current is 0.06 uA at ff.
+- **A slower VLS filter lengthened the wake.** 38 kOhm and about 5 pF (a corner near 1 MHz, to
+  keep the replica's noise out of the band) put the ff wake at 389 ns, and 4 kOhm with 5 pF at
+  389 ns too; 9 kOhm and 2 pF of gate capacitance, the MIM's values, give 358 to 363 ns.
+- **The latch stuck in the fast mode.** With the detector's references on PB, the fast tail ran
+  in triode under the pair (0.15 V of room at tt) while the references did not, so the copy never
+  won and the .op found F high; at ss it found F at 0.78 V. The fast tail and the reference moved
+  to a weak-inversion line (PF), the reference shares the tail's switch, and in the slow mode the
+  detector reads inside, which holds the latch cleared.
+- **Light wake, attempt 1.** Four fast-tail units into 1.4 pF of Miller capacitance crossed at 57
+  to 72 MHz with a negative margin (stb_dcr bench held in the fast mode, 50 uA): the lit wake rang.
+- **Light wake, attempt 2.** One unit, 3 pF and a 38 kOhm zero resistor give 112 to 133 deg at 10
+  to 12 MHz (stb_dcr), but VO climbs from VSS and VDC falls from VDD through the light source's
+  threshold at 1 to 2 mV/ns: on 50 uA the wake has not settled by 1.5 us at any corner.
+- **Light wake, attempt 3.** VO held at a diode copy of the second stage until the bias is up:
+  BOFF falls at NB 0.4 to 0.65 V, before PB is up, so the copy still sat near VSS; no change, and
+  a regular-Vt BOFF device fell no later. Dropped. The three light rows are on the pending list.
