@@ -43,6 +43,28 @@ ROWS = [
     ("model_bw", "Model bandwidth against the transistors (%)", "<= 15", "max", MODEL),
     ("eye", "Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch", ">= 60", "min", MODEL),
     ("buffer_pole", "Buffer output pole with its load (MHz)", ">= 1500", "min", MODEL),
+    ("zt_mean", "Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm)", ">= 66", "min", TRANSISTORS),
+    ("bw_mean", "-3 dB bandwidth on 5 uA (MHz)", ">= 250", "min", TRANSISTORS),
+    ("peaking_mean", "Peaking on 5 uA (dB)", "<= 1.5", "max", TRANSISTORS),
+    ("noise_mean", "Input noise to 250 MHz on 5 uA (nA rms)", "<= 120", "max", TRANSISTORS),
+    ("m2_level", "M2 at the 1 level over its dark current", ">= 0.5", "min", TRANSISTORS),
+    ("light_link", "Bit errors on 0, 20 and 50 uA of ambient light, worst", "0", "max", TRANSISTORS),
+    ("light_pp", "Bit errors at 100 uA pp", "0", "max", TRANSISTORS),
+    ("light_mismatch", "Bit errors on 50 uA, 30 samples", "0 at tt", "max", TRANSISTORS),
+    ("wake_light", "Wake with 50 uA of ambient light (ns)", "<= 400", "max", TRANSISTORS),
+    ("rewake_light", "Wake after 5 ns of PD with 50 uA (ns)", "<= 400", "max", TRANSISTORS),
+    ("startup_light", "Start-up with 50 uA (ns)", "<= 400", "max", TRANSISTORS),
+    ("dcr_pm", "Light loop phase margin, slow mode, 20 and 50 uA (deg)", ">= 45", "min", TRANSISTORS),
+    ("dcr_pm_fast", "Light loop phase margin, fast mode, 50 uA (deg)", ">= 45", "min", TRANSISTORS),
+    ("m1_saturation_trim", "M1 margin at VTUNE 0.6 and 1.2 V (mV)", ">= 50", "min", TRANSISTORS),
+    ("post_saturation_trim", "Post-amplifier margin at VTUNE 0.6 and 1.2 V (mV)", ">= 50", "min", TRANSISTORS),
+    ("tail_saturation_trim", "Buffer tail margin at VTUNE 0.6 and 1.2 V (mV)", ">= 50", "min", TRANSISTORS),
+    ("noise_crossing_trim", "Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms)", "<= 120", "max", TRANSISTORS),
+    ("wake_trim", "Wake at VTUNE 0.6 and 1.2 V (ns)", "<= 400", "max", TRANSISTORS),
+    ("wake_trim_mismatch", "Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns)", "<= 400", "max", TRANSISTORS),
+    ("supply_gain_1m", "Supply gain OUT/VDD at 1 MHz", "reported", "max", TRANSISTORS),
+    ("supply_gain_100m", "Supply gain OUT/VDD at 100 MHz", "reported", "max", TRANSISTORS),
+    ("supply_current", "Supply ripple at the input, 100 MHz (nA per mV)", "reported", "max", TRANSISTORS),
 ]
 
 LOGIC = [
@@ -82,11 +104,18 @@ def read_values(path):
     with open(path) as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0].rstrip(",")
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+            # a run that gave no figure (a wake that never settles) is kept as nan, printed "none"
+            try:
+                value = float(record["value"])
+            except ValueError:
+                value = float("nan")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return values
 
 
 def number(value):
+    if value != value:
+        return "none"
     if value == 0:
         return "0"
     magnitude = abs(value)
@@ -123,7 +152,9 @@ def main(argv):
         if row not in values:
             fail(f"no row {row} in the gleam-link values")
         pick = min if sense == "min" else max
-        cells = [number(pick(values[row][c])) if c in values[row] else "" for c in CORNERS]
+        # a nan, a run with no figure, is the worst of its corner
+        worst = lambda found: float("nan") if any(v != v for v in found) else pick(found)
+        cells = [number(worst(values[row][c])) if c in values[row] else "" for c in CORNERS]
         print(f"| {label} | {limit} | {source} | " + " | ".join(cells) + " |")
 
     print()

@@ -390,3 +390,15 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
 - **Light wake, attempt 3.** VO held at a diode copy of the second stage until the bias is up:
   BOFF falls at NB 0.4 to 0.65 V, before PB is up, so the copy still sat near VSS; no change, and
   a regular-Vt BOFF device fell no later. Dropped. The three light rows are on the pending list.
+- **Noise margin, attempt 1.** 38 kOhm and about 5 pF on VLSF, a corner near 0.8 MHz, took the
+  replica's share of the noise power at the ff, 1.62 V, 85 C crossing from 18.4 to 8.1 %, but the
+  total rose from 118.6 to 119.1 nA (noise bench, `--corner ff --at vdd=1.62 --at temp=85`): the
+  resistor's own noise on the level shift's gates took the replica's place. The ff wake was
+  389 ns.
+- **Noise margin, attempt 2.** The same filter at 19 kOhm, bypassed by a switch and 3 kOhm while
+  gl_dcr acquires: the acquisition ends about 200 ns after the bias is up, while the replica's VLS
+  still settles at ff, and the ff wake went to 470 ns.
+- **Noise margin, attempt 3.** 38 kOhm with the bypass and a three times longer filter on the
+  detector (0.65 pF), so that the acquisition ends near 620 ns: ff wake 392 ns, noise 119.1 nA at
+  the crossing, as attempt 1. The 5 pF through the bypass also slows the replica's own settling.
+  The 9 kOhm and 2 pF filter stays, and the 110 nA target is on the pending list.
