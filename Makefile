@@ -13,11 +13,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CORE := gl_tia gl_postamp
 GDS := $(CORE:%=build/layout/%.gds)
 
-.PHONY: sim ac noise wake rewake powerup stb test pytest signoff model eye layout draw extract plot curves flow seq corner-check
+.PHONY: sim ac noise wake rewake powerup stb level light psrr stb_dcr test pytest signoff model eye layout draw extract plot curves flow seq corner-check
 
 # BENCHES
 # Every bench simulates the drawn core, so a missing or older GDS is drawn first.
-sim ac noise wake rewake powerup stb: corner-check $(GDS)
+sim ac noise wake rewake powerup stb level light psrr stb_dcr: corner-check $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) $(AT)
 
 corner-check:
