@@ -3,12 +3,13 @@
 * LIGHT SOURCE
 * Light only pulls current out of IIN, so a source of its own gives it back and carries only
 * the light's current: at ss the main level shift already sits near the bottom of its VLS
-* range. Four 8/1 units take 55 uA at ss with VDC near 0.25 V; long, so that gm and noise stay
-* low for the current.
-XMDSA IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMDSB IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMDSC IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMDSD IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* range. Four 4/0.5 units take the 55 uA of 50 uA ambient and the pattern's mean at ss (light
+* bench); short, for the least drain capacitance on IIN, where 8/1 units cost the ff bandwidth
+* 1.4 % (model bench at ff).
+XMDSA IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDSB IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDSC IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDSD IIN VDC DS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDSW DS PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT FILTERS

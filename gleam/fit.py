@@ -81,7 +81,7 @@ def includes(header, cells, receiver=False):
 
 
 RECEIVER_NODES = ["iin", "out", "xdut.tout", "xdut.vpost", "xdut.nb", "xdut.pb", "xdut.vlsf",
-                  "xdut.pg", "xdut.vls"]
+                  "xdut.pg", "xdut.vls", "xdut.rt"]
 
 
 def receiver_deck(header, cells):
@@ -145,7 +145,10 @@ def find_devices(text):
 # Each block alone, its ports held by sources: fixture letter, the block's instance line, and
 # its held ports as (model node, the receiver's node that gives its DC level).
 FIXTURES = {
-    "t": ("xt vdd 0 t_iin t_iin t_tout pd pdb t_pb t_nb t_vls gl_tia",
+    # gl_dcr loads IIN (its light source, off in the dark) and TOUT (its input), so it counts
+    # with the TIA; its RT input is held at the replica's level
+    "t": ("xt vdd 0 t_iin t_iin t_tout pd pdb t_pb t_nb t_vls gl_tia\n"
+          "xtd vdd 0 pd pdb t_nb t_pb t_tout t_rt t_vls t_dvlsf t_iin t_vdc gl_dcr",
           [("iin", "iin"), ("tout", "xdut.tout"), ("nb", "xdut.nb"), ("pb", "xdut.pb")]),
     # the replica hangs on the post-amplifier's PG line, as in the receiver, and its VLS line
     # reaches the main level shift through gl_dcr's filter, whose loop rests off (TOUT = RT)
@@ -193,6 +196,7 @@ def blocks_deck(header, cells, op, devices):
 vpd pd 0 0
 vpdb pdb 0 {{vdd}}
 vt_vls t_vls 0 {op['xdut.vlsf']}
+vt_rt t_rt 0 {op['xdut.rt']}
 {body}
 .control
 set num_threads=1
