@@ -46,6 +46,9 @@ XMTS6 ts5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.121
 * reference take a line of their own in weak inversion.
 XMTFA PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSWF TF FB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* TF to VSS in the slow mode, so that the detector's reference is off for certain and the copy
+* holds INS high: left floating, TF could leak up through the switch to the copy's 6 nA
+XMTFC TF FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPFD PF PF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; an eighth of an NB unit
 

@@ -402,3 +402,9 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
   detector (0.65 pF), so that the acquisition ends near 620 ns: ff wake 392 ns, noise 119.1 nA at
   the crossing, as attempt 1. The 5 pF through the bypass also slows the replica's own settling.
   The 9 kOhm and 2 pF filter stays, and the 110 nA target is on the pending list.
+- **Two mismatch samples lost bits on 50 uA.** With 30 samples at tt, samples 4 and 29 counted
+  5 and 7 errors (eye 21 and 16 mV, OUT's swing doubled: the light loop moving within the
+  pattern). The fast tail's source node TF floated in the slow mode, so the detector's reference
+  could leak up to the copy's 6 nA, and INS no longer held the latch cleared. TF is now pulled to
+  VSS in the slow mode (XMTFC), and all 30 samples hold with no error (light bench, `--samples 30
+  --at iamb=50u`, tt).
