@@ -289,3 +289,15 @@ def test_swapped_levels_fail(tmp_path):
     case(tmp_path, noise=dict(QUIET, currents=(10e-6, 0.0)))
     with pytest.raises(measure.MeasureError, match="levels"):
         measure.measure_sim(str(tmp_path))
+
+
+def test_dark_level_a_rounding_error_below_zero_is_a_level(tmp_path):
+    # ngspice gave -6.8e-21 A for the 0 level of a dark pattern at ss
+    case(tmp_path, noise=dict(QUIET, currents=(-6.8e-21, 10e-6)))
+    assert measure.measure_sim(str(tmp_path))["bit_errors"] == 0
+
+
+def test_a_0_level_below_zero_by_more_than_rounding_fails(tmp_path):
+    case(tmp_path, noise=dict(QUIET, currents=(-1e-6, 10e-6)))
+    with pytest.raises(measure.MeasureError, match="levels"):
+        measure.measure_sim(str(tmp_path))
