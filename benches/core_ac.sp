@@ -3,6 +3,7 @@ gleam-link core ac: TIA transimpedance into the post-amplifier and post-amplifie
 .include cells/gl_bias.spice
 .include cells/gl_replica.spice
 .include cells/gl_buffer.spice
+.include cells/gl_dcr.spice
 .include benches/supply.spice
 .include benches/common.spice
 vpd pd 0 0

@@ -31,11 +31,20 @@ The DC point is held at every corner by a replica loop. A level shift at IIN (a 
 NMOS sink from NB and a degenerated PMOS source from VLS) moves TOUT to where the post-amp needs it.
 gl_replica copies the TIA's DC path and the whole post-amp at a quarter of their size, from the
 same single-finger units, and holds its own M2's current at 1.6 NB units by integrating the error
-on its loop node (4.7 to 6.4 pF of gate capacitance in the wake bench's .op at ss, tt and ff).
-The main TIA's source gates take that node through 9 kOhm and a 2 pF MIM capacitor outside the
-loop, and the I_Y mirror line PG carries about 1.4 pF of gate capacitance to VDD, so that less of the replica's and the reference's noise reaches the input. In
-power-down VLS rests at VSS and both level-shift sources are switched off; at wake a level
-detector on NB releases VLS, and the replica's own excess current slews it up.
+on its loop node. The main TIA's source gates take that node through 9 kOhm and about 2 pF of MOS
+gate capacitance in gl_dcr, and the I_Y mirror line PG carries about 1.4 pF of gate capacitance to
+VDD, so that less of the replica's and the reference's noise reaches the input. In power-down VLS
+rests at VSS and both level-shift sources are switched off; at wake a level detector on NB releases
+VLS, and the replica's own excess current slews it up.
+
+Light moves the main path off the replica's point, so gl_dcr compares TOUT with the replica's own
+TOUT (RT) and gives the light's current back to IIN through a light source of its own, driven by a
+two-stage transconductor with a Miller capacitor. It rests off in the dark: it acts only once TOUT
+stands about 37 mV (7 uA) above RT, four sigma of the offsets, so that no dark receiver's operating
+point, and none of the dark rows, depends on it. In its slow mode the loop's crossing, the signal
+path's low corner, lies at 12 to 77 kHz; PD or a bias that is still down sets a fast mode, which a
+level detector on the loop's own error ends. The 7-sigma link count takes its noise from .noise runs
+at the pattern's two levels, since ngspice's devices are silent in transient.
 
 ## Results
 
@@ -127,7 +136,8 @@ make curves                            # the datasheet's curves in doc/img/, fro
 make test                              # pytest, the drawn core, both signoff runs, the pending list
 ```
 
-`make ac`, `make noise`, `make wake`, `make rewake`, `make powerup` and `make stb` run one bench
+`make ac`, `make noise`, `make wake`, `make rewake`, `make powerup`, `make stb`, `make level`,
+`make light`, `make psrr` and `make stb_dcr` run one bench
 at one corner (tt by default, at its own supply and temperature), drawing the core first if its
 GDS is missing or older than `layout/core.tcl`. The corners are tt, ss, ss_hot, ff and ff_cold.
 `make draw` draws the core, `make layout` adds Magic's DRC and a netgen LVS of each cell,
@@ -143,15 +153,15 @@ redraws `layout/core.png`. `.ci/run` sets up a Python venv from `requirements.tx
 | IIN | analog in | photodiode cathode, DC set inside |
 | OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.35 to 0.44 V at the five corners (model bench) |
 | PD | digital in | high powers every branch down, low wakes |
-| VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V |
+| VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V, trim range 0.67 to 1.13 V |
 | gl_seq: CLK, PD, POR, COUNT[7:0], READY | digital | READY rises on the (COUNT + 3)rd CLK edge after PD and POR fall, and falls at once when either rises |
 
 ## Files
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: gl_tia, gl_postamp, gl_replica, gl_buffer, gl_bias, and the top gl_rx |
-| `benches/` | ngspice decks: ac, noise, wake, rewake, sim, powerup, stb, core_ac; `seq.sh`, the sequencer's command bench |
+| `cells/` | one SPICE subcircuit a block: gl_tia, gl_postamp, gl_replica, gl_dcr, gl_buffer, gl_bias, and the top gl_rx |
+| `benches/` | ngspice decks: ac, noise, wake, rewake, sim (also the light bench's deck), powerup, stb (also stb_dcr's), level, psrr, core_ac; `seq.sh`, the sequencer's command bench |
 | `rtl/` | `gl_seq.sv`, the sequencer; `tb_gl_seq.sv`, its self-checking bench and reset test |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `gl_seq.sdc`, `run.sh` (the command bench) and `sta.tcl` |
 | `layout/` | `core.tcl`, the Magic script that draws gl_tia and gl_postamp from the kit's device generators; the designer's DRC and LVS (`check.sh`, `check.tcl`); the plot script and `core.png`, made by `make plot` |

@@ -13,7 +13,9 @@ every branch down between bursts; the receiver wakes within 400 ns. A small sync
 sequencer, gl_seq, raises READY a set number of clock cycles after PD falls.
 
 Light pulls current out of IIN (photodiode cathode at IIN, anode at VSS): TOUT rises, and VPOST
-and OUT fall. Every figure holds at the nominal VTUNE of 0.9 V.
+and OUT fall. A slow DC loop, gl_dcr, gives ambient light back to IIN through a source of its
+own, so that the receiver holds its operating point on 0 to 50 uA of ambient light. Every figure
+holds at the nominal VTUNE of 0.9 V unless its row names another.
 
 ```
                gl_tia                  gl_postamp                         gl_buffer
@@ -25,6 +27,8 @@ and OUT fall. Every figure holds at the nominal VTUNE of 0.9 V.
              | sink <- NB   |     |  Y: R_Y, C_Y, I_Y from VTUNE   |     +-------------+
              +--------------+     +-------------------------------+
  gl_replica: a quarter-size copy of the TIA's DC path and the whole post-amp; its loop sets VLS
+ gl_dcr: VLS filter to the main level shift; light loop (TOUT against the replica's RT) and its
+         light source into IIN, with a fast mode while it acquires
  gl_bias: beta multiplier (eight cores), start-up gated by PD, PDB, filtered NB and PB lines
  gl_seq (logic): CLK, PD, POR, COUNT[7:0] -> READY
 ```
@@ -37,7 +41,7 @@ and OUT fall. Every figure holds at the nominal VTUNE of 0.9 V.
 | IIN | analog in | photodiode cathode; DC set inside, 0.76 (ff) to 0.87 V (ss) (the model bench's .op of the receiver at tt, ss and ff) |
 | OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.35 to 0.44 V at the five corners (model bench, the dark level from the .op); falls with light |
 | PD | digital in | high powers every branch down (0.055 uA at ff, 1.98 V, 85 C), low wakes |
-| VTUNE | analog in | a gate only; trims the gyrator's Y current by about -29 % to +33 % over 0.6 to 1.2 V; nominal 0.9 V |
+| VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V; trim range 0.67 to 1.13 V (below) |
 | gl_seq CLK | digital in | the bench clock; timed at 100 MHz (10 ns) through the flow |
 | gl_seq PD | digital in | the receiver's PD; high resets the sequencer at once, with or without CLK |
 | gl_seq POR | digital in | power-on reset, high while the supply comes up; resets like PD |
@@ -53,8 +57,9 @@ and OUT fall. Every figure holds at the nominal VTUNE of 0.9 V.
 | process corners judged | tt (1.8 V, 27 C); ss (1.62 V, -40 C, resistors and capacitors high); ss_hot (1.62 V, 85 C, high); ff (1.98 V, 85 C, low); ff_cold (1.98 V, -40 C, low) |
 | photodiode (bench model) | current source with 0.5 pF, through 50 Ohm, 200 ps edges |
 | load at OUT | 200 fF next stage (and an estimated 15 fF of wire) |
-| VTUNE | 0.9 V nominal; 0.6 to 1.2 V trim range |
-| signal | 10 uA peak to peak PRBS7 at 400 Mb/s in the link benches |
+| VTUNE | 0.9 V nominal; 0.67 to 1.13 V trim range |
+| signal | 10 uA peak to peak PRBS7 at 400 Mb/s in the link benches, up to 100 uA pp |
+| ambient light | 0 to 50 uA DC photocurrent |
 
 ## Results
 
@@ -166,6 +171,60 @@ opening, 71.6 % with seven sigma of the model's output noise (0.76 mV) taken off
 gl_tia (left) and gl_postamp (right), drawn by `layout/core.tcl` from the kit's device generators
 (`make plot`): 1208 and 1177 um2.
 
+## Light, trim and supply
+
+The figures in this section come from the same CI run as the Results (`.ci/run` on a clean clone
+of f61b54c), from its values.csv and its bench logs; the tables above hold the same rows.
+
+**Ambient light.** gl_dcr gives the light's DC current back to IIN, so that TOUT stays within
+about 37 mV (7 uA) of the replica's RT. It rests off below that, in the dark and at the
+pattern's own mean, so the dark rows do not depend on it. On 0, 20 and 50 uA of ambient light the
+link (PRBS7, 400 Mb/s, 10 uA pp) counts no error at any corner, with eye margins (the eye less 14
+sigma) of 20.1 (ff) to 61.2 mV (ss); on 50 uA it counts none in 30 mismatch samples at tt; at
+100 uA pp it counts none, with margins of 341 mV or more. Before gl_dcr, OUT reached VSS at 25 uA
+(ss) to 50 uA (ff) of ambient light.
+
+| figure | tt | ss | ss_hot | ff | ff_cold |
+|---|---|---|---|---|---|
+| light loop crossing, slow mode, 20 / 50 uA (kHz) | 24 / 36 | 12 / 22 | 17 / 23 | 25 / 69 | 24 / 41 |
+| light loop phase margin, slow mode, 50 uA (deg) | 89.1 | 89.8 | 89.0 | 88.0 | 89.4 |
+| light loop crossing and margin, fast mode, 50 uA (MHz, deg) | 11.1, 130 | 9.2, 140 | 7.9, 126 | 12.2, 117 | 22.3, 131 |
+| Zt at 1 MHz on 5 uA, the pattern's mean (dBOhm) | 74.23 | 77.75 | 75.46 | 71.53 | 72.86 |
+| bandwidth on 5 uA (MHz) | 616 | 500 | 579 | 527 | 616 |
+| input noise to 250 MHz on 5 uA (nA rms) | 92.1 | 75.1 | 90.7 | 104.0 | 92.3 |
+| M2's current at the 1 level over its dark current | 0.498 | 0.226 | 0.483 | 0.691 | 0.520 |
+
+The slow mode's crossing is the signal path's low corner, under 100 kHz at every corner, so Zt at
+1 MHz and the PRBS7 pattern are untouched. Not met: M2 keeps less than half of its dark current
+at the pattern's 1 level at ss, ss_hot and tt (the project's 0.5), since gl_dcr leaves the
+pattern's 5 uA mean on the path; and a wake, a 5 ns rewake or a power-up with 50 uA of ambient
+light present does not settle within the benches' runs (1.5 us, 2.5 us, 2 us after the ramp),
+because the fast mode slews the light source's gate too slowly. Both are on the pending list with
+their attempts (Design failures, Light). How long a wake in ambient light takes was not measured
+beyond those runs, so COUNT below holds for a dark wake only.
+
+**Trim range.** The datasheet's VTUNE range is 0.67 to 1.13 V, what the saturation margins hold
+at every corner (M1 50.9 mV at ss and 0.67 V; the post-amplifier 50.4 mV at ss and 1.13 V; the
+buffer tail 96.8 mV or more). At 0.6 V M1's margin falls to 42.6 mV (ss) and 46.8 mV (ff_cold),
+and at 1.2 V the post-amplifier's to 47.4 mV (ss). The noise at fast transistors, low passives,
+1.62 V and 85 C is 117.5 nA at 0.6 V and 119.2 nA at 1.2 V. The wake at the range's ends, 0.6 and
+1.2 V, is 365 ns at the longest (ff, 0.6 V), and 383.8 ns at the longest of 30 mismatch samples
+there.
+
+**Decision margin.** A bit is counted wrong when its sample lies within 7 sigma of the slicing
+level, sigma being OUT's rms noise from .noise runs at the pattern's 0 and 1 levels (the larger),
+integrated to 10 GHz, with the 1 level's shot noise added. It is an estimate from .noise: ngspice's
+devices are silent in transient.
+
+**Supply.** Supply ripple reaches OUT amplified at 100 MHz (psrr bench, AC on VDD; reported, no
+bound):
+
+| figure | tt | ss | ss_hot | ff | ff_cold |
+|---|---|---|---|---|---|
+| OUT/VDD at 1 MHz | 0.347 | 0.376 | 0.339 | 0.369 | 0.320 |
+| OUT/VDD at 100 MHz | 1.64 | 1.69 | 1.58 | 1.01 | 1.58 |
+| input-referred at 100 MHz (nA per mV) | 406 | 327 | 346 | 320 | 447 |
+
 ## Setting COUNT
 
 READY rises on the (COUNT + 3)rd rising CLK edge after PD falls (two edges of the synchroniser,
@@ -174,19 +233,21 @@ as soon as PD or POR rises. For OUT to be valid when READY rises:
 
     COUNT >= ceil(t_wake / T_CLK) - 2
 
-With the longest wake measured, 354.6 ns (the wake row at ff, worst of 30 mismatch samples, in
-the CI run above), and with the specification's bound of 400 ns for margin:
+With the longest wake measured, 383.8 ns (the wake at ff and VTUNE 0.6 V, worst of 30 mismatch
+samples, in the CI run above; the dark wake row's worst of 150 is 368.5 ns), and with the
+specification's bound of 400 ns for margin:
 
-| CLK | T_CLK | COUNT from 354.6 ns | COUNT from 400 ns |
+| CLK | T_CLK | COUNT from 383.8 ns | COUNT from 400 ns |
 |---|---|---|---|
-| 100 MHz | 10 ns | 34 | 38 |
-| 50 MHz | 20 ns | 16 | 18 |
-| 32 MHz | 31.25 ns | 10 | 11 |
-| 16 MHz | 62.5 ns | 4 | 5 |
-| 8 MHz | 125 ns | 1 | 2 |
+| 100 MHz | 10 ns | 37 | 38 |
+| 50 MHz | 20 ns | 18 | 18 |
+| 32 MHz | 31.25 ns | 11 | 11 |
+| 16 MHz | 62.5 ns | 5 | 5 |
+| 8 MHz | 125 ns | 2 | 2 |
 
 The sequencer's bench (`make seq`) runs with 100 MHz and COUNT 34 around a wake model of
-354.6 ns, and fails with COUNT 33 (a check run once outside CI). The counter saturates at 255,
+354.6 ns, the longest wake before the trim range was judged, and fails with COUNT 33 (a check run
+once outside CI); it has not been rerun around 383.8 ns. The counter saturates at 255,
 so COUNT up to 255 (2.57 us at 100 MHz) holds READY high for as long as PD stays low.
 
 ## Power-up
@@ -203,7 +264,13 @@ the supply comes up; it then rises COUNT + 3 edges after both are low.
 - The gyrator's own M1-M2 loop has no loop-gain figure; the extraction is capacitance only, so
   the post-amplifier's gate resistance (a pole near 2.5 GHz by hand) is not simulated.
 - The model: its noise takes gamma = 1 for the TIA's short devices, unfitted; its offset is an
-  estimate from two devices' threshold mismatch (3.7 mV against 8.6 mV over 30
+  estimate from two devices' threshold mismatch (3.7 mV against 8.1 mV over 30
   transistor samples at tt); it shows no peaking where the transistors show 0.1 to 0.2 dB, except
   0.32 dB at ss_hot.
 - VTUNE's pin current reads 0 nA: the kit's models carry no gate leakage.
+- The plan's noise margin, 110 nA at every corner, the crossing and both VTUNE ends, is not met:
+  118.4 nA at fast transistors, low passives, 1.62 V and 85 C, and 105.1 nA at ff (three attempts
+  in Design failures, Light); the rows hold the specification's 120 nA.
+- The crossings other than the noise row's were not rerun with gl_dcr in place.
+- gl_dcr, gl_replica, gl_bias and gl_buffer are schematics with estimated wire loads; they are
+  not drawn yet.

@@ -408,3 +408,7 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
   could leak up to the copy's 6 nA, and INS no longer held the latch cleared. TF is now pulled to
   VSS in the slow mode (XMTFC), and all 30 samples hold with no error (light bench, `--samples 30
   --at iamb=50u`, tt).
+- **The model's bandwidth error reached 15.4 % at ff.** gl_dcr loads IIN (its light source's
+  drains) and TOUT (its input), and the model's TIA block run did not see it: 15.39 % against the
+  specification's 15 (model bench at ff, the first CI run with gl_dcr). The model's TIA fixture
+  now carries gl_dcr on its ports, and the light source takes 4/0.5 units in place of 8/1: 13.9 %.
