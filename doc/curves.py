@@ -56,7 +56,9 @@ def run_bench(bench, at=None):
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout + done.stderr, end="", flush=True)
     print(f"curves: {bench} took {time.time() - started:.1f} s", flush=True)
-    if done.returncode != 0:
+    # exit 1 is a row missed somewhere in the bench's other points (the wake bench also runs its
+    # rows on 50 uA of ambient light, which are open); this run's own line is checked below
+    if done.returncode not in (0, 1):
         raise CurveError(f"'{text}' exited {done.returncode}")
     # the line that signoff prints for the run, e.g. "ac tt vtune_nom=0.6: zt_dbohm=73.814, ..."
     lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {where}: ")]

@@ -141,30 +141,31 @@ model eye (`make eye CORNER=tt`) and the layout (`make plot`).
 ![Transimpedance at VTUNE 0.6, 0.9 and 1.2 V](img/transimpedance.png)
 
 Transimpedance from the photodiode model's current to OUT at three VTUNE settings (`signoff sim
-signoff/gleam-link.toml ac --corner tt --samples 0 --at vtune_nom=V`): 73.8 dBOhm, 617 MHz and
-0.20 dB of peaking at 0.6 V; 72.8 dBOhm, 676 MHz, 0.16 dB at 0.9 V; 71.7 dBOhm, 731 MHz,
-0.12 dB at 1.2 V. A higher VTUNE gives the gyrator more current: less low-frequency gain, more
+signoff/gleam-link.toml ac --corner tt --samples 0 --at vtune_nom=V`): 73.8 dBOhm, 601 MHz and
+0.18 dB of peaking at 0.6 V; 72.8 dBOhm, 658 MHz, 0.14 dB at 0.9 V; 71.7 dBOhm, 713 MHz,
+0.11 dB at 1.2 V (0.6 and 1.2 V lie just outside the stated trim range). A higher VTUNE gives the gyrator more current: less low-frequency gain, more
 bandwidth.
 
 ![Input-referred noise current density](img/noise.png)
 
 Input-referred noise current density (`signoff sim signoff/gleam-link.toml noise --corner tt
---samples 0`): 94.4 nA rms from 10 kHz to 250 MHz at tt.
+--samples 0`): 93.4 nA rms from 10 kHz to 250 MHz at tt.
 
 ![Wake from power-down](img/wake.png)
 
 Wake (`signoff sim signoff/gleam-link.toml wake --corner tt --samples 0`): PD falls at 200 ns;
-the bias starts in 79 ns and OUT enters its 2 % band 213 ns after PD falls at tt.
+the bias starts in 81 ns and OUT enters its 2 % band 233 ns after PD falls at tt.
 
 ![Transistor eye](img/eye.png)
 
 The whole receiver on PRBS7 at 400 Mb/s, 10 uA pp (`signoff sim signoff/gleam-link.toml sim
---corner tt --samples 0`): no bit error, an inner eye of 44.7 mV at the best phase.
+--corner tt --samples 0`): no bit error, an inner eye of 45.2 mV at the best phase, 29.3 mV
+after 14 sigma of OUT's noise (sigma 1.14 mV, an estimate from .noise at the pattern's two levels).
 
 ![Model eye](img/model_eye.png)
 
-The same pattern through the model (`make eye CORNER=tt`, the model bench at tt): 97.7 % vertical
-opening, 71.6 % with seven sigma of the model's output noise (0.76 mV) taken off each edge.
+The same pattern through the model (`make eye CORNER=tt`, the model bench at tt): vertical
+opening 97.9 %, 72.2 % with seven sigma of the model's output noise (0.75 mV) taken off each edge.
 
 ![The drawn core](../layout/core.png)
 
