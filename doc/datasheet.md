@@ -124,14 +124,15 @@ the four tables below are the output of `python3 doc/table.py` on that run's `bu
 
 The first table's rows are the specification's and the project's sign-off rows. "transistors"
 means gl_tia and gl_postamp extracted from their drawn layout (capacitance only) with gl_bias,
-gl_replica, gl_buffer and the top gl_rx as schematics and estimated wire loads between blocks
+gl_replica, gl_dcr, gl_buffer and the top gl_rx as schematics and estimated wire loads between blocks
 (values.csv calls that mixed netlist "schematic"); "model" means the Python model fitted at that
 corner from block runs of the same netlists; rows with 30 mismatch samples give the worst sample
-at each corner. The model's bandwidth error is |model - transistors| / transistors against the
+at each corner, and a row with several points (VTUNE ends, light levels) its worst point; "none"
+is a run that gave no figure (a wake that does not settle). The model's bandwidth error is |model - transistors| / transistors against the
 whole receiver's own AC run at the same corner, in the same bench. Input noise is integrated from
-10 kHz to 250 MHz. The last row of the first table is a crossing that the specification's ranges
-allow and no corner holds (fast transistors with low passives at 1.62 V and 85 C): it holds by
-about a hundredth of a nanoampere.
+10 kHz to 250 MHz. The row "Input noise at ff, 1.62 V, 85 C" is a crossing that the specification's
+ranges allow and no corner holds (fast transistors with low passives at 1.62 V and 85 C). The rows
+not met are on the pending list with their attempts (section Light, trim and supply).
 
 ## Curves
 
