@@ -57,16 +57,20 @@ ROWS = [
     ("startup_light", "Start-up with 50 uA (ns)", "<= 400", "max", TRANSISTORS),
     ("dcr_pm", "Light loop phase margin, slow mode, 20 and 50 uA (deg)", ">= 45", "min", TRANSISTORS),
     ("dcr_pm_fast", "Light loop phase margin, fast mode, 50 uA (deg)", ">= 45", "min", TRANSISTORS),
-    ("m1_saturation_trim", "M1 margin at VTUNE 0.6 and 1.2 V (mV)", ">= 50", "min", TRANSISTORS),
-    ("post_saturation_trim", "Post-amplifier margin at VTUNE 0.6 and 1.2 V (mV)", ">= 50", "min", TRANSISTORS),
-    ("tail_saturation_trim", "Buffer tail margin at VTUNE 0.6 and 1.2 V (mV)", ">= 50", "min", TRANSISTORS),
+    ("m1_saturation_trim", "M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV)", ">= 50", "min", TRANSISTORS),
+    ("post_saturation_trim", "Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV)", ">= 50", "min", TRANSISTORS),
+    ("tail_saturation_trim", "Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV)", ">= 50", "min", TRANSISTORS),
     ("noise_crossing_trim", "Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms)", "<= 120", "max", TRANSISTORS),
-    ("wake_trim", "Wake at VTUNE 0.6 and 1.2 V (ns)", "<= 400", "max", TRANSISTORS),
+    ("wake_trim", "Wake at VTUNE 0.6 and 1.2 V, longest (ns)", "<= 400", "max", TRANSISTORS),
     ("wake_trim_mismatch", "Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns)", "<= 400", "max", TRANSISTORS),
     ("supply_gain_1m", "Supply gain OUT/VDD at 1 MHz", "reported", "max", TRANSISTORS),
     ("supply_gain_100m", "Supply gain OUT/VDD at 100 MHz", "reported", "max", TRANSISTORS),
     ("supply_current", "Supply ripple at the input, 100 MHz (nA per mV)", "reported", "max", TRANSISTORS),
 ]
+
+# rows on the pending list whose runs give no figure where a wake does not settle: signoff writes
+# no value for them, and the table prints "none" at those corners
+NO_FIGURE = {"wake_light", "rewake_light", "startup_light"}
 
 LOGIC = [
     ("seq_failures", "Sequencer bench: failed checks", "0", "RTL, Icarus"),
@@ -150,12 +154,15 @@ def main(argv):
     print("| row | limit | on | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
     for row, label, limit, sense, source in ROWS:
-        if row not in values:
+        if row not in values and row not in NO_FIGURE:
             fail(f"no row {row} in the gleam-link values")
+        found = values.get(row, {})
+        if row in NO_FIGURE:
+            found = {c: found.get(c, [float("nan")]) for c in CORNERS}
         pick = min if sense == "min" else max
         # a nan, a run with no figure, is the worst of its corner
         worst = lambda found: float("nan") if any(v != v for v in found) else pick(found)
-        cells = [number(worst(values[row][c])) if c in values[row] else "" for c in CORNERS]
+        cells = [number(worst(found[c])) if c in found else "" for c in CORNERS]
         print(f"| {label} | {limit} | {source} | " + " | ".join(cells) + " |")
 
     print()

@@ -48,42 +48,66 @@ at the pattern's two levels, since ngspice's devices are silent in transient.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of this revision (`make test` draws
+The figures come from one run of `.ci/run` on a clean clone of 7158cf7 (`make test` draws
 the core, then runs `signoff run signoff/gleam-link.toml` and `signoff run signoff/core.toml`);
 the tables are printed from that run's `build/signoff/` by `python3 doc/table.py`. "transistors"
 means gl_tia and gl_postamp as extracted from their drawn layout (capacitance only) and gl_bias,
-gl_replica, gl_buffer and the top gl_rx as schematics with estimated wire loads between the
+gl_replica, gl_dcr, gl_buffer and the top gl_rx as schematics with estimated wire loads between the
 blocks (values.csv names such a mixed netlist "schematic"); "model" means the Python model
 fitted at that corner from block runs of the same netlists. Rows with 30 mismatch samples give
-the worst sample at each corner, the others the nominal run. The saturation margins, the
-replica's phase margin, the rewake, the crossing and the buffer pole are the project's rows; the
-other limits are the specification's.
+the worst sample at each corner, the others the nominal run, and a row with several points (VTUNE
+ends, light levels) its worst point; "none" is a run that gave no figure (a wake that does not
+settle). The rows from the saturation margins on are the project's; the other limits are the
+specification's.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.68 | 72.75 | 72.56 | 70.33 | 70.77 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 635.57 | 525.32 | 602.45 | 536.47 | 624.34 |
-| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 675.59 |  |  |  |  |
-| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.188 | 0.175 | 0.186 | 0.157 | 0.206 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 94.37 | 76.56 | 92.56 | 105.75 | 94.43 |
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.67 | 72.72 | 72.53 | 70.34 | 70.77 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 619.14 | 512.21 | 589.19 | 520.03 | 606.5 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 658.43 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.163 | 0.183 | 0.178 | 0.138 | 0.174 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 93.38 | 76.77 | 92.21 | 105.06 | 93.25 |
 | Active power (mW) | <= 6.5 at tt | transistors | 6.16 |  |  |  |  |
-| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0551 |  |
-| Wake (ns), longest of 30 samples | <= 400 | transistors | 218.45 | 239.97 | 264.59 | 354.56 | 243.9 |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0559 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 237.71 | 230.44 | 270.83 | 368.54 | 262.66 |
 | VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.22 |  |  |  |
-| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.60 |  |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.09 |  |  |  |  |
 | Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | transistors | 79.78 | 77.43 | 74.74 | 88.02 | 85.05 |
-| Replica loop phase margin (deg) | >= 45 | transistors | 80.92 | 78.64 | 80.92 | 94.72 | 84.25 |
-| Start-up after the supply ramp (ns) | <= 400 | transistors | 6.10 | 8.73 | 13.49 | 4.25 | 0 |
-| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 213.43 | 231.53 | 259.37 | 348.51 | 209.18 |
-| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.89 | 84.34 | 95.66 | 84.07 | 78.72 |
-| Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.53 | 79.65 | 109.88 | 445.32 | 455.49 |
-| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.53 | 317.41 | 146.85 | 113.32 | 298.96 |
-| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 119.99 |  |
-| Model bandwidth against the transistors (%) | <= 15 | model | 1.22 | 2.67 | 2.87 | 9.59 | 3.54 |
-| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.71 | 97.55 | 97.81 | 97.15 | 97.51 |
-| Buffer output pole with its load (MHz) | >= 1500 | model | 3687 | 3317 | 3037 | 4097 | 4552 |
+| TIA loop phase margin (deg) | >= 45 | transistors | 79.98 | 77.77 | 75.10 | 88.00 | 85.10 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 80.98 | 78.60 | 80.88 | 96.56 | 84.86 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.12 | 0 | 3.76 | 7.79 | 2.45 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 233.55 | 223.1 | 265.85 | 363.62 | 231.31 |
+| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.88 | 84.36 | 95.61 | 84.13 | 78.77 |
+| Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.49 | 79.43 | 109.35 | 445.71 | 455.83 |
+| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.51 | 317.35 | 146.83 | 113.43 | 298.93 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 118.36 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 0.586 | 0.803 | 1.68 | 13.89 | 6.88 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.93 | 97.61 | 97.90 | 97.44 | 97.72 |
+| Buffer output pole with its load (MHz) | >= 1500 | model | 3688 | 3321 | 3039 | 4094 | 4550 |
+| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 74.23 | 77.75 | 75.46 | 71.53 | 72.86 |
+| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 615.95 | 499.88 | 579.05 | 527.05 | 615.95 |
+| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.171 | 0.196 | 0.201 | 0.112 | 0.172 |
+| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 92.13 | 75.09 | 90.70 | 104.01 | 92.33 |
+| M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.498 | 0.226 | 0.483 | 0.691 | 0.52 |
+| Bit errors on 0 and 20 uA of ambient light, worst | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors on 50 uA of ambient light | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors at 100 uA pp | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors on 50 uA, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
+| Wake with 50 uA of ambient light (ns) | <= 400 | transistors | none | none | none | none | none |
+| Wake after 5 ns of PD with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
+| Start-up with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
+| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 89.12 | 89.79 | 88.99 | 87.96 | 89.38 |
+| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 129.66 | 139.72 | 125.86 | 117.45 | 130.56 |
+| M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.39 | 42.58 | 60.10 | 55.66 | 46.79 |
+| Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 246.03 | 47.43 | 72.80 | 417.41 | 423.56 |
+| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.33 | 282.9 | 116.95 | 92.10 | 272.71 |
+| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 119.25 |  |
+| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 240.53 | 234 | 270.26 | 364.62 | 246.41 |
+| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 383.84 |  |
+| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.347 | 0.376 | 0.339 | 0.369 | 0.32 |
+| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.64 | 1.69 | 1.58 | 1.01 | 1.58 |
+| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 406.44 | 327.5 | 345.75 | 319.72 | 447.17 |
 
 | row | limit | on | figure |
 |---|---|---|---|
@@ -94,9 +118,10 @@ other limits are the specification's.
 | Worst hold slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 0.0735 |
 
 The row "Input noise at ff, 1.62 V, 85 C" is a crossing that the specification's ranges allow and
-no corner holds: fast transistors with low passives at 1.62 V and 85 C; it holds by 0.013 nA since
-the noise is integrated to exactly 250 MHz (Design failures, Measurement). Two other crossings were
-run once outside CI (Design failures, Crossings): at slow transistors with low passives, 1.62 V
+no corner holds: fast transistors with low passives at 1.62 V and 85 C. The rows not met (M2 at the
+1 level, the wake, rewake and start-up with 50 uA of ambient light, the margins at VTUNE 0.6 and
+1.2 V) are on the pending list with their attempts; the datasheet states the trim range that holds,
+0.67 to 1.13 V. Two other crossings were run once outside CI, before gl_dcr (Design failures, Crossings): at slow transistors with low passives, 1.62 V
 and -40 C the post-amplifier keeps 38.9 mV of saturation margin against the project's 50 mV, on
 the pending list; at slow transistors, high passives, 1.98 V and -40 C every figure holds. The
 datasheet adds the model's own figures at each corner (TIA f0 and Q, the gyrator's zero and
@@ -180,6 +205,8 @@ on the extracted gl_tia and gl_postamp, holds each figure to its limit, and plan
 `tests/faults/`, and `signoff run signoff/core.toml` checks the drawn core (DRC in the kit's
 KLayout deck and Magic's full rules, LVS, extraction), runs its two block rows, prints its area,
 and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is
-signed off. In the CI run of this revision (`.ci/run` on a clean clone, 18 minutes)
-both runs end SIGNOFF PASS; CI then prints the pending list, which holds the project's own open
-item, the crossings run once outside CI (above), and no sign-off row.
+signed off. In the CI run of 7158cf7 (`.ci/run` on a clean clone, 15 minutes) the core's
+run ends SIGNOFF PASS and gleam-link's SIGNOFF OPEN: every row that fails is on the pending list,
+with its figure and the attempts made (the light loop's M2 row and lit wakes, the VTUNE-end
+margins), and CI then prints that list, which also holds the project's own open items (the noise
+margin to 110 nA, the light loop's dark margin, the crossings run once outside CI).

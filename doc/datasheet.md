@@ -63,35 +63,59 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 
 ## Results
 
-From one run of `.ci/run` on a clean clone of this revision (`make test`: pytest, the drawn core,
-`signoff run signoff/gleam-link.toml` and `signoff run signoff/core.toml`, both SIGNOFF PASS),
+From one run of `.ci/run` on a clean clone of 7158cf7 (`make test`: pytest, the drawn core,
+`signoff run signoff/gleam-link.toml`, SIGNOFF OPEN with only pending rows failing, and `signoff
+run signoff/core.toml`, SIGNOFF PASS),
 the four tables below are the output of `python3 doc/table.py` on that run's `build/signoff/`.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.68 | 72.75 | 72.56 | 70.33 | 70.77 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 635.57 | 525.32 | 602.45 | 536.47 | 624.34 |
-| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 675.59 |  |  |  |  |
-| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.188 | 0.175 | 0.186 | 0.157 | 0.206 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 94.37 | 76.56 | 92.56 | 105.75 | 94.43 |
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.67 | 72.72 | 72.53 | 70.34 | 70.77 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 619.14 | 512.21 | 589.19 | 520.03 | 606.5 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 658.43 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.163 | 0.183 | 0.178 | 0.138 | 0.174 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 93.38 | 76.77 | 92.21 | 105.06 | 93.25 |
 | Active power (mW) | <= 6.5 at tt | transistors | 6.16 |  |  |  |  |
-| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0551 |  |
-| Wake (ns), longest of 30 samples | <= 400 | transistors | 218.45 | 239.97 | 264.59 | 354.56 | 243.9 |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0559 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 237.71 | 230.44 | 270.83 | 368.54 | 262.66 |
 | VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.22 |  |  |  |
-| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.60 |  |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.09 |  |  |  |  |
 | Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | transistors | 79.78 | 77.43 | 74.74 | 88.02 | 85.05 |
-| Replica loop phase margin (deg) | >= 45 | transistors | 80.92 | 78.64 | 80.92 | 94.72 | 84.25 |
-| Start-up after the supply ramp (ns) | <= 400 | transistors | 6.10 | 8.73 | 13.49 | 4.25 | 0 |
-| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 213.43 | 231.53 | 259.37 | 348.51 | 209.18 |
-| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.89 | 84.34 | 95.66 | 84.07 | 78.72 |
-| Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.53 | 79.65 | 109.88 | 445.32 | 455.49 |
-| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.53 | 317.41 | 146.85 | 113.32 | 298.96 |
-| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 119.99 |  |
-| Model bandwidth against the transistors (%) | <= 15 | model | 1.22 | 2.67 | 2.87 | 9.59 | 3.54 |
-| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.71 | 97.55 | 97.81 | 97.15 | 97.51 |
-| Buffer output pole with its load (MHz) | >= 1500 | model | 3687 | 3317 | 3037 | 4097 | 4552 |
+| TIA loop phase margin (deg) | >= 45 | transistors | 79.98 | 77.77 | 75.10 | 88.00 | 85.10 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 80.98 | 78.60 | 80.88 | 96.56 | 84.86 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.12 | 0 | 3.76 | 7.79 | 2.45 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 233.55 | 223.1 | 265.85 | 363.62 | 231.31 |
+| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.88 | 84.36 | 95.61 | 84.13 | 78.77 |
+| Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.49 | 79.43 | 109.35 | 445.71 | 455.83 |
+| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.51 | 317.35 | 146.83 | 113.43 | 298.93 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 118.36 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 0.586 | 0.803 | 1.68 | 13.89 | 6.88 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.93 | 97.61 | 97.90 | 97.44 | 97.72 |
+| Buffer output pole with its load (MHz) | >= 1500 | model | 3688 | 3321 | 3039 | 4094 | 4550 |
+| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 74.23 | 77.75 | 75.46 | 71.53 | 72.86 |
+| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 615.95 | 499.88 | 579.05 | 527.05 | 615.95 |
+| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.171 | 0.196 | 0.201 | 0.112 | 0.172 |
+| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 92.13 | 75.09 | 90.70 | 104.01 | 92.33 |
+| M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.498 | 0.226 | 0.483 | 0.691 | 0.52 |
+| Bit errors on 0 and 20 uA of ambient light, worst | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors on 50 uA of ambient light | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors at 100 uA pp | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
+| Bit errors on 50 uA, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
+| Wake with 50 uA of ambient light (ns) | <= 400 | transistors | none | none | none | none | none |
+| Wake after 5 ns of PD with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
+| Start-up with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
+| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 89.12 | 89.79 | 88.99 | 87.96 | 89.38 |
+| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 129.66 | 139.72 | 125.86 | 117.45 | 130.56 |
+| M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.39 | 42.58 | 60.10 | 55.66 | 46.79 |
+| Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 246.03 | 47.43 | 72.80 | 417.41 | 423.56 |
+| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.33 | 282.9 | 116.95 | 92.10 | 272.71 |
+| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 119.25 |  |
+| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 240.53 | 234 | 270.26 | 364.62 | 246.41 |
+| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 383.84 |  |
+| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.347 | 0.376 | 0.339 | 0.369 | 0.32 |
+| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.64 | 1.69 | 1.58 | 1.01 | 1.58 |
+| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 406.44 | 327.5 | 345.75 | 319.72 | 447.17 |
 
 | row | limit | on | figure |
 |---|---|---|---|
@@ -103,16 +127,16 @@ the four tables below are the output of `python3 doc/table.py` on that run's `bu
 
 | model figure | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|
-| Model bandwidth (MHz) | 667.34 | 557.79 | 616.45 | 601.27 | 678.65 |
-| Transistors' bandwidth, same run (MHz) | 675.59 | 573.1 | 634.64 | 548.66 | 655.45 |
-| Model peaking (dB) | 0 | 0 | 0.324 | 0 | 0 |
-| Transistors' peaking, same run (dB) | 0.158 | 0.129 | 0.156 | 0.109 | 0.173 |
-| Model input noise to 250 MHz (nA rms) | 97.04 | 78.93 | 92.77 | 107.34 | 99.03 |
-| Transistors' input noise, same run (nA rms) | 94.38 | 76.57 | 92.57 | 105.77 | 94.44 |
-| Model eye opening less 7 sigma of noise a side (%) | 71.64 | 78.21 | 72.74 | 67.87 | 72.00 |
-| TIA f0 (MHz) | 662.7 | 585.68 | 575.24 | 764.16 | 796.27 |
-| TIA Q | 0.648 | 0.676 | 0.725 | 0.526 | 0.568 |
-| Gyrator zero (MHz) | 374.7 | 302.82 | 310.26 | 474.67 | 474.03 |
+| Model bandwidth (MHz) | 662.29 | 554.72 | 610.17 | 606.59 | 680.27 |
+| Transistors' bandwidth, same run (MHz) | 658.43 | 559.21 | 620.58 | 532.63 | 636.5 |
+| Model peaking (dB) | 0.0142 | 0.00335 | 0.483 | 0 | 0 |
+| Transistors' peaking, same run (dB) | 0.137 | 0.134 | 0.149 | 0.0953 | 0.146 |
+| Model input noise to 250 MHz (nA rms) | 95.18 | 79.19 | 92.03 | 105.7 | 96.62 |
+| Transistors' input noise, same run (nA rms) | 93.39 | 76.78 | 92.22 | 105.08 | 93.26 |
+| Model eye opening less 7 sigma of noise a side (%) | 72.19 | 78.39 | 73.05 | 68.49 | 72.61 |
+| TIA f0 (MHz) | 626.68 | 555.33 | 546.62 | 720.13 | 748.57 |
+| TIA Q | 0.675 | 0.701 | 0.751 | 0.551 | 0.596 |
+| Gyrator zero (MHz) | 374.72 | 302.92 | 310.41 | 474.47 | 473.77 |
 | Gyrator shelf | 1.88 | 1.60 | 1.80 | 2.03 | 1.88 |
 | Dark OUT level (V) | 0.397 | 0.443 | 0.355 | 0.356 | 0.442 |
 | Offset estimate, M1 and follower thresholds (mV, 1 sigma) | 3.71 | 3.73 | 3.67 | 3.66 | 3.75 |
@@ -120,7 +144,7 @@ the four tables below are the output of `python3 doc/table.py` on that run's `bu
 | drawn cell | area (um2) | its own row, extracted, at the five corners |
 |---|---|---|
 | gl_tia | 1208 | Zt into the post-amplifier, dBOhm 71.45 to 74.48 |
-| gl_postamp | 1177 | gain at 1 MHz 1.06 to 1.30 |
+| gl_postamp | 1177 | gain at 1 MHz 1.07 to 1.29 |
 
 The first table's rows are the specification's and the project's sign-off rows. "transistors"
 means gl_tia and gl_postamp extracted from their drawn layout (capacitance only) with gl_bias,
@@ -200,7 +224,8 @@ The slow mode's crossing is the signal path's low corner, under 100 kHz at every
 1 MHz and the PRBS7 pattern are untouched. Not met: M2 keeps less than half of its dark current
 at the pattern's 1 level at ss, ss_hot and tt (the project's 0.5), since gl_dcr leaves the
 pattern's 5 uA mean on the path; and a wake, a 5 ns rewake or a power-up with 50 uA of ambient
-light present does not settle within the benches' runs (1.5 us, 2.5 us, 2 us after the ramp),
+light present does not settle within the benches' runs (1.5 us, 2.5 us, 2 us after the ramp;
+the power-up settles at ss alone, 128 ns after the ramp, from the powerup bench's log),
 because the fast mode slews the light source's gate too slowly. Both are on the pending list with
 their attempts (Design failures, Light). How long a wake in ambient light takes was not measured
 beyond those runs, so COUNT below holds for a dark wake only.
