@@ -57,7 +57,8 @@ blocks (values.csv names such a mixed netlist "schematic"); "model" means the Py
 fitted at that corner from block runs of the same netlists. Rows with 30 mismatch samples give
 the worst sample at each corner, the others the nominal run, and a row with several points (VTUNE
 ends, light levels) its worst point; "none" is a run that gave no figure (a wake that does not
-settle). The rows from the saturation margins on are the project's; the other limits are the
+settle). The replica loop's phase margin, the rewake and the rows from the saturation margins on
+are the project's; the other limits are the
 specification's.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
