@@ -34,14 +34,14 @@ XMOB VO DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58
 XMS2 VDC VO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2A VDC PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two tail units, 4 uA
 XML2B VDC PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* slow tail: a long stack on PB, about 13 nA
+* slow tail: a long stack on PB, some nA, which sets the slow mode's crossing
 XMTS1 PS PB ts1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS2 ts1 PB ts2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS3 ts2 PB ts3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS4 ts3 PB ts4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS5 ts4 PB ts5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTS6 ts5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fast tail: one 10/1.2 unit on PF (about 2.5 uA) while the loop acquires. PB's overdrive would
+* fast tail: one 10/1.2 unit on PF (about 3 uA at tt) while the loop acquires. PB's overdrive would
 * need 0.25 V under the pair, which has about 0.15 V at tt, so the fast tail and the detector's
 * reference take a line of their own in weak inversion.
 XMTFA PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -54,10 +54,10 @@ XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 
 * LOOP CAPACITOR
 * Miller, from VDC back to VO, about 3 pF: the slow tail puts the loop's crossing, the signal
-* path's low corner, at 12 to 77 kHz on 20 to 50 uA of light (stb_dcr bench, ss, tt, ff). PMOS
+* path's low corner, at 12 to 69 kHz on 20 to 50 uA of light (stb_dcr bench, five corners). PMOS
 * gates in a well of their own on VDC, so that they sit in inversion in the dark and in
 * accumulation when lit. The zero's 38 kOhm, against the second stage's 20 kOhm, gives the fast
-* mode its margin (112 deg or more at 50 uA).
+* mode its margin (117 deg or more at 50 uA).
 XRZA VO rz VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XRZB rz VOZ VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XCMA VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -122,7 +122,7 @@ XMGN3 FB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 * PB, NB and VLS are clamped outside.
 XMCLD VDC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCLO VO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS NS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 6 mV at the fast tail's 20 uA
+XMNS NS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few mV at the fast tail's current
 XMCLX XB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends gl_dcr

@@ -42,7 +42,7 @@ TOUT (RT) and gives the light's current back to IIN through a light source of it
 two-stage transconductor with a Miller capacitor. It rests off in the dark: it acts only once TOUT
 stands about 37 mV (7 uA) above RT, four sigma of the offsets, so that no dark receiver's operating
 point, and none of the dark rows, depends on it. In its slow mode the loop's crossing, the signal
-path's low corner, lies at 12 to 77 kHz; PD or a bias that is still down sets a fast mode, which a
+path's low corner, lies at 12 to 69 kHz; PD or a bias that is still down sets a fast mode, which a
 level detector on the loop's own error ends. The 7-sigma link count takes its noise from .noise runs
 at the pattern's two levels, since ngspice's devices are silent in transient.
 
