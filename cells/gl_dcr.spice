@@ -14,7 +14,8 @@ XMDSW DS PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=1
 
 * INPUT FILTERS
 * 38 kOhm into the pair's gate keeps the pair off TOUT at the signal's frequencies; with the
-* gate's own capacitance the pole sits near 90 MHz, far above the fast loop
+* TOUT side's wide gate the pole sits near 30 MHz, the fast loop's second pole (the Miller zero
+* below pays for it)
 XRIA1 TOUT ria VSS sky130_fd_pr__res_high_po w=0.35 l=18 ; 18.9 kOhm unit
 XRIA2 ria GA VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XRIB1 RT rib VSS sky130_fd_pr__res_high_po w=0.35 l=18
@@ -47,7 +48,7 @@ XMTS6 ts5 PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1 ad=0.1218 as=0.121
 XMTFA PS PF TF VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSWF TF FB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * TF to VSS in the slow mode, so that the detector's reference is off for certain and the copy
-* holds INS high: left floating, TF could leak up through the switch to the copy's 6 nA
+* holds INS high: left floating, TF could leak up through the switch to the copy's few nA
 XMTFC TF FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPFD PF PF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; an eighth of an NB unit
@@ -56,8 +57,8 @@ XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 * Miller, from VDC back to VO, about 3 pF: the slow tail puts the loop's crossing, the signal
 * path's low corner, at 12 to 69 kHz on 20 to 50 uA of light (stb_dcr bench, five corners). PMOS
 * gates in a well of their own on VDC, so that they sit in inversion in the dark and in
-* accumulation when lit. The zero's 38 kOhm, against the second stage's 20 kOhm, gives the fast
-* mode its margin (117 deg or more at 50 uA).
+* accumulation when lit. The zero's 38 kOhm, against the second stage's 1/gm of about 20 kOhm,
+* gives the fast mode its margin (117 deg or more at 50 uA).
 XRZA VO rz VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XRZB rz VOZ VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XCMA VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -88,7 +89,7 @@ XCVPB VDD VLSF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40
 * the latch cleared.
 XMXB XB DB NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRB XB PF TF VDD sky130_fd_pr__pfet_01v8 w=3 l=1.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* INS = NOR(XB, BOFF). Its pull-up is weak and loaded, about 0.3 us, so that the acquisition
+* INS = NOR(XB, BOFF). Its pull-up is weak and loaded, about 0.2 us, so that the acquisition
 * ends only once the replica has settled too; it is a filter on the detector, and any pass out
 * of the window restarts it.
 XMIP1 ins1 XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
