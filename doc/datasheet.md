@@ -199,8 +199,9 @@ gl_tia (left) and gl_postamp (right), drawn by `layout/core.tcl` from the kit's 
 
 ## Light, trim and supply
 
-The figures in this section come from the same CI run as the Results (`.ci/run` on a clean clone
-of f61b54c), from its values.csv and its bench logs; the tables above hold the same rows.
+The figures in this section come from the CI run of f61b54c (`.ci/run` on a clean clone), its
+values.csv and its bench logs. The runs of 7158cf7, from which the Results tables come, and of
+8e73c9b gave the same values.csv; their bench logs were not compared.
 
 **Ambient light.** gl_dcr gives the light's DC current back to IIN, so that TOUT stays within
 about 37 mV (7 uA) of the replica's RT. It rests off below that, in the dark and at the
