@@ -294,6 +294,18 @@ schematic cells swapped and the sign-off's .spiceinit (scratch).
   mV at ff, and every corner keeps 0 errors (`signoff sim signoff/gleam-link.toml sim --corner C
   --samples 0`, with `--at iamb=40u` at ss).
 
+- **A dark 0 level below zero.** The link's post step refused the light bench at 100 uA pp on no
+  ambient light: ngspice gave the 0 level's photocurrent as -6.8e-21 A at ss, and the level
+  check asked for zero or more. A level a thousandth of the swing below zero now counts as zero
+  (tests/test_link.py has both cases).
+- **The core's bench lost a cell.** core_ac.sp includes the undrawn cells by name and had no
+  gl_dcr, so the core's sign-off failed in the first CI run with gl_dcr (unknown subcircuit). It
+  includes gl_dcr now.
+- **The curves stopped at an open row.** `make curves` runs each bench through `signoff sim`, which
+  exits 1 when any point of the bench's rows misses; the wake bench now carries the open rows on
+  50 uA of light, so the curves failed though the dark run printed its figures. doc/curves.py takes
+  exit 1 when the run's own line is there, and still fails on any other exit.
+
 ## Model
 
 - **Bias lines held ideal.** The model's first fit held every block's bias lines with ideal
