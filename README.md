@@ -147,8 +147,8 @@ M2 and C_Y around Y. Every finger has its schematic unit's W and L. From the cor
 | extracted wiring capacitance (fF) | 173.3 | 176.2 |
 
 Its block rows, at the five corners: the TIA's transimpedance at 1 MHz into the post-amplifier,
-71.4 (ff_cold) to 74.5 dBOhm (ss_hot), at least 66; the post-amplifier's gain at 1 MHz, 1.06 (ff)
-to 1.30 (ss), at least 0.8. The layout fault (Rf's middle unit left unconnected) fails LVS.
+71.5 (ff_cold) to 74.5 dBOhm (ss_hot), at least 66; the post-amplifier's gain at 1 MHz, 1.07 (ff)
+to 1.29 (ss), at least 0.8. The layout fault (Rf's middle unit left unconnected) fails LVS.
 
 ## Getting started
 

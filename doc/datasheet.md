@@ -3,7 +3,7 @@
 gleam-link is a hard-macro optical receiver front end for a microcontroller's infrared link, on
 SKY130 (sky130A). A photodiode's current enters at IIN and a single-ended voltage leaves at OUT
 into a 200 fF next-stage load: at least 66 dBOhm and 250 MHz at every corner, about 72 dBOhm and
-676 MHz at typical. The signal path is a shunt-feedback NMOS TIA (Rf 5 kOhm in polysilicon), a
+658 MHz at typical. The signal path is a shunt-feedback NMOS TIA (Rf 5 kOhm in polysilicon), a
 source-degenerated PMOS post-amplifier whose load is a gyrator-C active inductor (its zero lifts
 the response where the TIA starts to roll off), and a low-threshold source follower. A
 beta-multiplier bias with a gated start-up feeds every block, and a replica loop (a quarter-size
@@ -40,7 +40,7 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 | VDD, VSS | supply | 1.62 to 1.98 V; one ground |
 | IIN | analog in | photodiode cathode; DC set inside, 0.76 (ff) to 0.87 V (ss) (the model bench's .op of the receiver at tt, ss and ff) |
 | OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.35 to 0.44 V at the five corners (model bench, the dark level from the .op); falls with light |
-| PD | digital in | high powers every branch down (0.055 uA at ff, 1.98 V, 85 C), low wakes |
+| PD | digital in | high powers every branch down (0.056 uA at ff, 1.98 V, 85 C), low wakes |
 | VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V; trim range 0.67 to 1.13 V (below) |
 | gl_seq CLK | digital in | the bench clock; timed at 100 MHz (10 ns) through the flow |
 | gl_seq PD | digital in | the receiver's PD; high resets the sequencer at once, with or without CLK |
@@ -281,7 +281,7 @@ so COUNT up to 255 (2.57 us at 100 MHz) holds READY high for as long as PD stays
 ## Power-up
 
 With PD held low through a supply ramp of 0 to VDD in 10 us, OUT is within 2 % of its dark level
-at most 13.5 ns after the ramp ends (startup row). gl_seq's READY needs POR (or PD) high while
+at most 7.8 ns after the ramp ends (startup row, CI run of 7158cf7). gl_seq's READY needs POR (or PD) high while
 the supply comes up; it then rises COUNT + 3 edges after both are low.
 
 ## Not covered
