@@ -122,9 +122,10 @@ The row "Input noise at ff, 1.62 V, 85 C" is a crossing that the specification's
 no corner holds: fast transistors with low passives at 1.62 V and 85 C. The rows not met (M2 at the
 1 level, the wake, rewake and start-up with 50 uA of ambient light, the margins at VTUNE 0.6 and
 1.2 V) are on the pending list with their attempts; the datasheet states the trim range that holds,
-0.67 to 1.13 V. Two other crossings were run once outside CI, before gl_dcr (Design failures, Crossings): at slow transistors with low passives, 1.62 V
-and -40 C the post-amplifier keeps 38.9 mV of saturation margin against the project's 50 mV, on
-the pending list; at slow transistors, high passives, 1.98 V and -40 C every figure holds. The
+0.67 to 1.13 V. Two other crossings were run once outside CI, with gl_dcr (Design failures,
+Crossings): at slow transistors with low passives, 1.62 V and -40 C the post-amplifier keeps
+49.7 mV of saturation margin against the project's 50 mV, on the pending list; at slow
+transistors, high passives, 1.98 V and -40 C every figure holds at the nominal VTUNE. The
 datasheet adds the model's own figures at each corner (TIA f0 and Q, the gyrator's zero and
 shelf, the dark level and an offset estimate).
 

@@ -228,7 +228,7 @@ pattern's 5 uA mean on the path; and a wake, a 5 ns rewake or a power-up with 50
 light present does not settle within the benches' runs (1.5 us, 2.5 us, 2 us after the ramp;
 the power-up settles at ss alone, 128 ns after the ramp, from the powerup bench's log),
 because the fast mode slews the light source's gate too slowly. Both are on the pending list with
-their attempts (Design failures, Light). How long a wake in ambient light takes was not measured
+their attempts (Design failures, Light and Signal level). How long a wake in ambient light takes was not measured
 beyond those runs, so COUNT below holds for a dark wake only.
 
 **Trim range.** The datasheet's VTUNE range is 0.67 to 1.13 V, what the saturation margins hold
@@ -286,9 +286,6 @@ the supply comes up; it then rises COUNT + 3 edges after both are low.
 
 ## Not covered
 
-- The post-amplifier keeps 38.9 mV of saturation margin, against the project's 50 mV, at slow
-  transistors with low passives, 1.62 V and -40 C, a crossing run once outside CI (the device
-  is still saturated; three attempts recorded in Design failures, Crossings).
 - The gyrator's own M1-M2 loop has no loop-gain figure; the extraction is capacitance only, so
   the post-amplifier's gate resistance (a pole near 2.5 GHz by hand) is not simulated.
 - The model: its noise takes gamma = 1 for the TIA's short devices, unfitted; its offset is an
@@ -299,6 +296,9 @@ the supply comes up; it then rises COUNT + 3 edges after both are low.
 - The plan's noise margin, 110 nA at every corner, the crossing and both VTUNE ends, is not met:
   118.4 nA at fast transistors, low passives, 1.62 V and 85 C, and 105.1 nA at ff (three attempts
   in Design failures, Light); the rows hold the specification's 120 nA.
-- The crossings other than the noise row's were not rerun with gl_dcr in place.
+- At slow transistors, low passives, 1.62 V and -40 C (a crossing run once outside CI, with
+  gl_dcr; Design failures, Crossings) the post-amplifier keeps 49.7 mV of saturation margin
+  against the project's 50 mV (the device is still saturated; three attempts recorded in Design
+  failures, Crossings); every other crossing figure holds.
 - gl_dcr, gl_replica, gl_bias and gl_buffer are schematics with estimated wire loads; they are
   not drawn yet.

@@ -164,6 +164,18 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   39.2 mV, VPOST only 2.7 mV lower, M1's margins 7 to 8 mV lower at every corner; attempt 3, the
   post-amplifier's units 27 um wide instead of 22.5: 36.7 mV, VPOST 8 mV higher. None adopted;
   listed under the pending key crossings with the extracted figure.
+- **Crossings rerun with gl_dcr.** The same runs on this revision (`signoff sim
+  signoff/gleam-link.toml BENCH --corner ss --at vdd=1.98` and `--corner ff --at vdd=1.62 --at
+  temp=85` for wake, ac and noise; the ss run folder's decks with the low resistor and capacitor
+  files for slow transistors, low passives, 1.62 V, -40 C). There the post-amplifier's margin is
+  49.7 mV against 50 (38.9 mV in the run before gl_dcr; the cause of the change was not traced), M1's 108.0 mV, the
+  tail's 262.7 mV, wake 167.8 ns, Zt 73.5 dBOhm, bandwidth 560 MHz, peaking 0.03 dB, noise
+  89.3 nA. Slow transistors, high passives, 1.98 V, -40 C: noise 76.3 nA, Zt 74.9 dBOhm, bandwidth
+  682 MHz, peaking 0.20 dB, wake 246.7 ns, margins 82.2 mV or more; M1's margin at VTUNE 0.6 V is
+  46.8 mV there, outside the stated trim range (54.0 mV at 0.67 V). Fast transistors, low
+  passives, 1.62 V, 85 C: noise 118.4 nA (row noise_crossing), Zt 70.3 dBOhm, bandwidth 379 MHz,
+  peaking 0.18 dB, wake 218.9 ns, margins 91.1 mV or more. The three earlier attempts stand; the
+  post-amplifier's margin stays under the pending key crossings.
 - **A stale crossing figure.** The review status gave M1's margin at slow transistors, low
   passives, 1.62 V, -40 C as 62.9 mV, from an earlier run that this revision does not reproduce;
   the rerun of the wake bench described above gives 104.3 mV, and the other crossing figures on
@@ -347,6 +359,25 @@ schematic cells swapped and the sign-off's .spiceinit (scratch).
   207.5 and 138.2 uA; at ss 0.600 and 0.577 at VTUNE 0.6 and 1.2 V, at tt 0.748 and 0.730.
   Every corner holds the row with the loop, so gl_replica's loop target and current sense were
   not changed; the row m2_level fails until gl_dcr drives VLSF.
+- **The post-amplifier's own mend, three attempts.** gl_dcr rests off below about 7 uA (Light),
+  so the pattern's mean stays in and the row is missed at ss. Scratch runs of the level deck's
+  dark .op and of the ac deck at ss and ff, with the schematic gl_postamp in place of the extracted
+  one (ss base: M2 72.4 uA, m2_ratio 0.227, M1's margin Y less V_DSAT 83.5 mV, the post-amplifier's
+  V_SD less V_DSAT 80.4 mV, Zt 74.9 dBOhm). Attempt 1: the replica's M2 target from 1.6 to 2.4 NB
+  units (six pull-down units) and the main sink from eight NB units to two: M2 174 uA, ratio 0.630,
+  but M1's margin 16 mV and the post-amplifier out of saturation (-12 mV), since M2's V_SG at
+  4 x 2/0.15 rises by about 130 mV and lifts VPOST 73 mV while Y falls. Attempt 2: the same with
+  M2's units 4 um wide in the main path and the replica: ratio 0.623, M1 64 mV, post-amplifier
+  42 mV. Attempt 3: the target as it is, the main sink from eight NB units to three (the replica's
+  sink unchanged, so the main M2 takes the five units) and M2's units 6 um wide: ratio 0.525 with
+  both margins held (95 and 106 mV), but Zt at 1 MHz fell to 69.1 dBOhm at ss and 65.2 dBOhm at
+  ff (from 74.9 and 70.9), under the specification's 66. Cause: the ratio is 1 less the post-
+  amplifier's low-frequency current step over M2's current, while the post-amplifier's gain at
+  1 MHz is its Gm over gm2 (1 + k gm1 R_Y), and gm2 = 2 I_M2 / V_ov. More M2 current at the same
+  gain needs a larger V_ov, and M1's margin (Y = VPOST - V_SG2) has no room for it. A mend needs
+  the gyrator's A = k gm1 R_Y lowered with M2's current raised, a redesign of the drawn core
+  (bandwidth, peaking, noise and the model move with it), or the mean taken out by a light loop
+  with no threshold. None adopted; the row stays on the pending list.
 
 ## Open hazard
 

@@ -34,8 +34,8 @@ The CI run's row figures are in the README.
 | R1 | project row rewake, PD high 5, 40 and 150 ns | see DR18 |
 | R2 | replica loop stability figure | replica_pm_deg, project row replica_pm (DR15) |
 | R3 | Icarus case starting with PD low | the bench's first start: PD low and COUNT set from time 0, CLK and POR unknown, then POR alone; READY never unknown after POR and rises on the 37th edge after POR falls (COUNT 34), CI run (seq bench) |
-| R4 | the crossings, once outside CI; project row noise_crossing | noise at fast transistors, low passives, 1.62 V, 85 C: 118.4 nA with gl_dcr (CI run of f61b54c), 119.99 nA to exactly 250 MHz (119.35 nA to 245.5 MHz before; Design failures, Measurement), a row (CI run). Slow transistors, low passives, 1.62 V, -40 C: the post-amplifier's margin is 38.9 mV (pending key crossings). Slow transistors, high passives, 1.98 V, -40 C: every figure holds (`--corner ss --at vdd=1.98`). The first crossing runs were at 1.8 V (Design failures, Crossings) |
-| DR22 | light bench: light_link (0 and 20 uA), light_link_50, light_pp, light_mismatch; level bench m2_level; rows zt_mean, bw_mean, peaking_mean, noise_mean | no bit error on 0, 20 and 50 uA of ambient light and at 100 uA pp at any corner, nor on 50 uA in 30 samples at tt (eye margins 20.1 to 61.2 mV on the 10 uA pattern); the rows at 5 uA hold (Zt 71.5 dBOhm, bandwidth 500 MHz, noise 104.0 nA at the worst); M2 keeps 0.226 (ss) to 0.691 (ff) of its dark current at the 1 level, under 0.5 at ss, ss_hot and tt (pending), CI run of f61b54c |
+| R4 | the crossings, once outside CI; project row noise_crossing | noise at fast transistors, low passives, 1.62 V, 85 C: 118.4 nA with gl_dcr (CI run of f61b54c), 119.99 nA to exactly 250 MHz (119.35 nA to 245.5 MHz before; Design failures, Measurement), a row (CI run). Rerun with gl_dcr (Design failures, Crossings): slow transistors, low passives, 1.62 V, -40 C: the post-amplifier's margin is 49.7 mV (38.9 before gl_dcr; pending key crossings). Slow transistors, high passives, 1.98 V, -40 C: every figure holds at the nominal VTUNE (`--corner ss --at vdd=1.98`). The first crossing runs were at 1.8 V (Design failures, Crossings) |
+| DR22 | light bench: light_link (0 and 20 uA), light_link_50, light_pp, light_mismatch; level bench m2_level; rows zt_mean, bw_mean, peaking_mean, noise_mean | no bit error on 0, 20 and 50 uA of ambient light and at 100 uA pp at any corner, nor on 50 uA in 30 samples at tt (eye margins 20.1 to 61.2 mV on the 10 uA pattern); the rows at 5 uA hold (Zt 71.5 dBOhm, bandwidth 500 MHz, noise 104.0 nA at the worst); M2 keeps 0.226 (ss) to 0.691 (ff) of its dark current at the 1 level, under 0.5 at ss, ss_hot and tt (pending), CI run of f61b54c; three attempts on the post-amplifier (Design failures, Signal level) cost M1 its margin or Zt its 66 dBOhm |
 | DR23 | project rows noise_crossing, noise_crossing_trim | 118.4 nA at the crossing, 117.5 and 119.2 nA at VTUNE 0.6 and 1.2 V, CI run of f61b54c; the 110 nA target is not met (pending, noise_margin) |
 | DR24 | trim rows: m1_, post_, tail_saturation_trim at 0.6, 0.67, 1.13 and 1.2 V; wake_trim; wake_trim_mismatch | every margin holds at 0.67 and 1.13 V; M1 42.6 mV (ss) and 46.8 mV (ff_cold) at 0.6 V, the post-amplifier 47.4 mV (ss) at 1.2 V (pending, three attempts in Design failures, VTUNE trim range); the datasheet states 0.67 to 1.13 V; wake 365 ns at the longest (ff, 0.6 V) and 383.8 ns at the longest of 30 samples there; COUNT 37 at 100 MHz, CI run of f61b54c |
 | DR25 | pytest tests/test_devices.py; power row | every cell on the four devices, every res_high_po at a drawable width (the MIM is gone with gl_dcr's MOS filter capacitor); power 6.16 mW at tt, CI run of f61b54c |
