@@ -37,14 +37,17 @@ signoff:
 	signoff run $(CORE_CONFIG)
 
 # DRAWN CORE
-$(GDS) &: layout/core.tcl
+$(GDS) &: $(CORE:%=layout/%.tcl) layout/lib.tcl
 	$(MAKE) draw
 
+# one Magic script a block, each sourcing layout/lib.tcl; build/layout/CELL.log keeps its output
 draw:
 	@mkdir -p build/layout && rm -f $(GDS)
-	$(MAGIC) layout/core.tcl < /dev/null > build/layout.log 2>&1
-	@for cell in $(CORE); do test -s build/layout/$$cell.gds || { grep -i error build/layout.log; echo "make draw: no $$cell.gds" >&2; exit 1; }; done
-	@grep -E '^gl_.*um$$' build/layout.log
+	@for cell in $(CORE); do \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.draw.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { grep -i error build/layout/$$cell.draw.log; echo "make draw: no $$cell.gds" >&2; exit 1; }; \
+	  grep -E '^gl_.*um$$' build/layout/$$cell.draw.log; \
+	done
 
 # Magic's DRC and netgen, for the designer
 layout: draw

@@ -131,12 +131,14 @@ shelf, the dark level and an offset estimate).
 
 ### The drawn core
 
-![gl_tia (left) and gl_postamp (right), drawn by layout/core.tcl](layout/core.png)
+![gl_tia (left) and gl_postamp (right), drawn by layout/gl_tia.tcl and layout/gl_postamp.tcl](layout/core.png)
 
-`layout/core.tcl` places the kit's device generators: Rf as a unit array with a dummy unit at
+`layout/gl_tia.tcl` and `layout/gl_postamp.tcl` place the kit's device generators (through the shared procedures of `layout/lib.tcl`): Rf as a unit array with a dummy unit at
 both ends and the pull-down beside it, the input device between dummy fingers, the level-shift
 source in its own well on LS, and in gl_postamp the divider and R_Y units in one array with M1,
-M2 and C_Y around Y. Every finger has its schematic unit's W and L. From the core's run
+M2 and C_Y around Y. Every finger has its schematic unit's W and L. The two scripts came from one core script; the GDS
+they draw was compared once with the old script's, by a KLayout XOR of every layer and of the
+labels: no difference. From the core's run
 (`signoff run signoff/core.toml` in the same CI run, its report and values.csv):
 
 | figure | gl_tia | gl_postamp |
@@ -166,7 +168,7 @@ make test                              # pytest, the drawn core, both signoff ru
 `make ac`, `make noise`, `make wake`, `make rewake`, `make powerup`, `make stb`, `make level`,
 `make light`, `make psrr` and `make stb_dcr` run one bench
 at one corner (tt by default, at its own supply and temperature), drawing the core first if its
-GDS is missing or older than `layout/core.tcl`. The corners are tt, ss, ss_hot, ff and ff_cold.
+GDS is missing or older than its script in `layout/`. The corners are tt, ss, ss_hot, ff and ff_cold.
 `make draw` draws the core, `make layout` adds Magic's DRC and a netgen LVS of each cell,
 `make extract` writes the sign-off's extracted netlists to `build/extracted/`, and `make plot`
 redraws `layout/core.png`. `.ci/run` sets up a Python venv from `requirements.txt` and runs
@@ -191,7 +193,7 @@ redraws `layout/core.png`. `.ci/run` sets up a Python venv from `requirements.tx
 | `benches/` | ngspice decks: ac, noise, wake, rewake, sim (also the light bench's deck), powerup, stb (also stb_dcr's), level, psrr, core_ac; `seq.sh`, the sequencer's command bench |
 | `rtl/` | `gl_seq.sv`, the sequencer; `tb_gl_seq.sv`, its self-checking bench and reset test |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `gl_seq.sdc`, `run.sh` (the command bench) and `sta.tcl` |
-| `layout/` | `core.tcl`, the Magic script that draws gl_tia and gl_postamp from the kit's device generators; the designer's DRC and LVS (`check.sh`, `check.tcl`); the plot script and `core.png`, made by `make plot` |
+| `layout/` | one Magic script a drawn block (`gl_tia.tcl`, `gl_postamp.tcl`), each sourcing the shared drawing procedures of `lib.tcl` and placing the kit's device generators; the designer's DRC and LVS (`check.sh`, `check.tcl`); the plot script and `core.png`, made by `make plot` |
 | `gleam/` | raw-file reader and the measurement code that the benches' post steps run (measure, stability; netlist picks the noise groups by net); `model.py`, the model's equations; `fit.py`, the model bench (block runs and the fit); `eye.py`, the model eye's plot |
 | `tests/` | pytest tests of the measurement code and the model, their test inputs, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -194,7 +194,7 @@ opening 97.9 %, 72.2 % with seven sigma of the model's output noise (0.75 mV) ta
 
 ![The drawn core](../layout/core.png)
 
-gl_tia (left) and gl_postamp (right), drawn by `layout/core.tcl` from the kit's device generators
+gl_tia (left) and gl_postamp (right), drawn by `layout/gl_tia.tcl` and `layout/gl_postamp.tcl` from the kit's device generators
 (`make plot`): 1208 and 1177 um2.
 
 ## Light, trim and supply

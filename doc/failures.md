@@ -222,7 +222,7 @@ schematic cells swapped and the sign-off's .spiceinit (scratch).
 
 - **Generator cells without contacts.** With `units microns` set, the kit's generators
   measured their own boxes in the wrong unit and skipped every mcon ("Mcon width must be at
-  least 0.17um"). `layout/core.tcl` leaves Magic in internal units and writes every
+  least 0.17um"). The layout scripts leave Magic in internal units and writes every
   coordinate with a `um` suffix.
 - **Via1 on a finger strip.** A 0.26 um via1 on the generator's 0.23 um source or drain strip
   broke the one-direction metal1 enclosure (704 errors). Each via1 now gets its own 0.26 by
