@@ -11,7 +11,9 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE := gl_tia gl_postamp
-GDS := $(CORE:%=build/layout/%.gds)
+# the macro: gl_rx.tcl places the blocks and draws the wiring leaf through gl_wires.tcl
+MACRO := gl_wires gl_rx
+GDS := $(CORE:%=build/layout/%.gds) $(MACRO:%=build/layout/%.gds)
 
 .PHONY: sim ac noise wake rewake powerup stb level light psrr stb_dcr test pytest signoff model eye layout draw extract plot curves flow seq corner-check
 
@@ -37,29 +39,37 @@ signoff:
 	signoff run $(CORE_CONFIG)
 
 # DRAWN CORE
-$(GDS) &: $(CORE:%=layout/%.tcl) layout/lib.tcl
+$(GDS) &: $(CORE:%=layout/%.tcl) $(MACRO:%=layout/%.tcl) layout/lib.tcl
 	$(MAKE) draw
 
-# one Magic script a block, each sourcing layout/lib.tcl; build/layout/CELL.log keeps its output
+# one Magic script a block, each sourcing layout/lib.tcl; build/layout/CELL.draw.log keeps its
+# output. Then the macro from the blocks' GDS: gl_wires.gds, gl_rx.gds and its LEF, gl_rx.lef.
 draw:
-	@mkdir -p build/layout && rm -f $(GDS)
+	@mkdir -p build/layout && rm -f $(GDS) build/layout/gl_rx.lef
 	@for cell in $(CORE); do \
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.draw.log 2>&1; \
 	  test -s build/layout/$$cell.gds || { grep -i error build/layout/$$cell.draw.log; echo "make draw: no $$cell.gds" >&2; exit 1; }; \
 	  grep -E '^gl_.*um$$' build/layout/$$cell.draw.log; \
 	done
+	@$(MAGIC) layout/gl_rx.tcl < /dev/null > build/layout/gl_rx.draw.log 2>&1; \
+	  for file in $(MACRO:%=%.gds) gl_rx.lef; do \
+	    test -s build/layout/$$file || { grep -i error build/layout/gl_rx.draw.log; echo "make draw: no $$file" >&2; exit 1; }; \
+	  done; \
+	  grep -E '^gl_.*um$$' build/layout/gl_rx.draw.log
 
 # Magic's DRC and netgen, for the designer
 layout: draw
-	@status=0; for cell in $(CORE); do PDK_ROOT=$(PDK_ROOT) sh layout/check.sh $$cell || status=1; done; exit $$status
+	@status=0; for cell in $(CORE) $(MACRO); do PDK_ROOT=$(PDK_ROOT) sh layout/check.sh $$cell || status=1; done; exit $$status
 
 # the sign-off's own extraction, build/extracted/CELL.spice, which the benches simulate
 extract: draw
-	signoff extract $(CORE_CONFIG) $(CORE)
+	signoff extract $(CORE_CONFIG) $(CORE) $(MACRO)
 
-# the layout plot beside the README, from the drawn GDS (KLayout's Python)
+# the layout plots beside the README, from the drawn GDS (KLayout's Python): the blocks side by
+# side, and the macro
 plot: draw
 	$${PYTHON_EXE:-/opt/eda/bin/python} layout/plot.py layout/core.png $(CORE:%=build/layout/%.gds)
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/plot.py layout/gl_rx.png build/layout/gl_rx.gds
 
 # the datasheet's curves in doc/img/, from one run of each bench at tt (build/curves/ keeps their raw files)
 curves: draw

@@ -9,23 +9,18 @@ vpd pd 0 0
 ipd pda 0 dc {iamb}
 
 * RECEIVER
-* This mirrors gl_rx, instance for instance and with its estimated wire loads, with three breaks
+* This mirrors gl_rx, instance for instance and with its wiring leaf gl_wires, with three breaks
 * added: the TIA's RFI port goes to its own node rfi instead of IIN, the replica's own
 * level-shift gate (its VLS port) to vlsr instead of the VLS line it drives, and gl_dcr's TOUT
-* input to toutd. A pytest test holds the two in step.
+* input to toutd. Each break is at a block's port, so the straps stay whole on the line's side.
+* A pytest test holds the two in step.
 XBIAS vdd 0 pd pdb nb pb gl_bias
 XTIA vdd 0 iin rfi tout pd pdb pb nb vlsf gl_tia
 XPOST vdd 0 tout vpost pd pdb nb vtune pg gl_postamp
 XREP vdd 0 pd pdb nb pb pg vls vlsr rt gl_replica
 XDCR vdd 0 pd pdb nb pb toutd rt vls vlsf iin vdc gl_dcr
 XBUF vdd 0 vpost out pd pdb nb gl_buffer
-
-* ESTIMATED WIRE LOADS
-CWIIN iin 0 10f
-CWVPOST vpost 0 8f
-CWOUT out 0 15f
-CWNB nb 0 20f
-CWPB pb 0 20f
+XWIRES vdd 0 iin out pd vtune pdb nb pb pg vls vlsf rt tout vpost gl_wires
 
 * TIA LOOP PROBE
 * Between Rf's end (RFI) and the input (IIN), amplifier side positive. Both sources rest at

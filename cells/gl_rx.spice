@@ -7,13 +7,9 @@ XREP VDD VSS PD PDB NB PB PG VLS VLS RT gl_replica
 XDCR VDD VSS PD PDB NB PB TOUT RT VLS VLSF IIN VDC gl_dcr
 XBUF VDD VSS VPOST OUT PD PDB NB gl_buffer
 
-* ESTIMATED WIRE LOADS
-* Estimates of the routing between blocks, which is not drawn. TOUT has none: gl_tia and
-* gl_postamp abut there, and their extracted netlists carry their own wiring.
-CWIIN IIN VSS 10f
-CWVPOST VPOST VSS 8f
-CWOUT OUT VSS 15f
-CWNB NB VSS 20f
-CWPB PB VSS 20f
+* WIRING
+* Every strap between the blocks and the rails that join theirs, drawn as one leaf; its extracted
+* netlist replaces the estimated wire loads.
+XWIRES VDD VSS IIN OUT PD VTUNE PDB NB PB PG VLS VLSF RT TOUT VPOST gl_wires
 
 .ends gl_rx

@@ -335,8 +335,6 @@ def node(values, name):
 def fit(folder, header, cells_path, temp, vdd):
     with open(cells_path) as handle:
         cells_text = handle.read()
-    with open(os.path.join(ROOT, "cells", "gl_rx.spice")) as handle:
-        rx_text = handle.read()
     with open(os.path.join(ROOT, "benches", "common.spice")) as handle:
         common_text = handle.read()
 
@@ -355,9 +353,10 @@ def fit(folder, header, cells_path, temp, vdd):
                                 "Noise Spectral")
     inoise = noise_plot.find("inoise_spectrum")
 
-    # fixed capacitors of the bench and of the top level, read from their files
-    caps = capacitors(rx_text, "gl_rx") | capacitors(common_text, None)
-    c_load = caps["cload"] + caps["cwout"]
+    # the bench's fixed capacitors, and the wiring's from the extracted gl_wires
+    caps = capacitors(common_text, None)
+    wires = wire_capacitance(cells_text)
+    c_load = caps["cload"] + wires["out"]
     r_pd = resistor(common_text, "rpd")
 
     # 2 each block alone
@@ -384,8 +383,8 @@ def fit(folder, header, cells_path, temp, vdd):
         c = [[y(letter, m, n, "cap").imag / w_cap for n in names] for m in names]
         blocks[letter] = {"ports": names, "g": g, "c": c}
 
-    p = {"temp": temp, "c_pd": caps["cpd"], "r_pd": r_pd, "c_wiin": caps["cwiin"],
-         "c_wpost": caps["cwvpost"], "c_load": c_load, "blocks": blocks}
+    p = {"temp": temp, "c_pd": caps["cpd"], "r_pd": r_pd, "c_wiin": wires["iin"],
+         "c_wtout": wires["tout"], "c_wpost": wires["vpost"], "c_load": c_load, "blocks": blocks}
 
     # the gyrator, taken out of the post-amplifier's VPOST entry: Y per volt at VPOST is
     # -k g_m1 / (G_Y + s C_Y)
@@ -440,7 +439,7 @@ def fit(folder, header, cells_path, temp, vdd):
     # 3 block noise on the model's grid
     nfreq = np.logspace(4, 10, 6 * 40 + 1)
     output = run_ngspice(folder, "noise.sp", noise_deck(header, cells_path, op,
-                                                       p["c_ib"] + caps["cwvpost"], c_load))
+                                                       p["c_ib"] + wires["vpost"], c_load))
     dc = printed(output)
     check_dc("the post-amplifier's VPOST", node(dc, "po"), op["xdut.vpost"])
     check_dc("the replica's VLS", node(dc, "rvlsf"), op["xdut.vlsf"])
@@ -479,6 +478,39 @@ def capacitors(text, cell):
             inside = cell is None
         elif inside and head.startswith("c") and len(words) >= 4:
             found[head] = spice_number(words[3])
+    return found
+
+
+def wire_capacitance(text, nets=("iin", "tout", "vpost", "out")):
+    """{net: farads} of the extracted gl_wires on each signal net: every capacitor at the net, to
+    the substrate or to another net (held still by the model), counts in full."""
+    cells = netlist.subcircuits(text)
+    if "gl_wires" not in cells:
+        raise FitError("the netlist has no cell gl_wires: list it in the model bench's cells")
+    ports = [port.lower() for port in cells["gl_wires"][0]]
+    found = {net: 0.0 for net in nets}
+    for net in nets:
+        if net not in ports:
+            raise FitError(f"gl_wires has no port {net}")
+    for name, nodes, value in capacitor_elements(text, "gl_wires"):
+        for node_name in {node_name.lower() for node_name in nodes}:
+            if node_name in found:
+                found[node_name] += value
+    return found
+
+
+def capacitor_elements(text, cell):
+    """(name, [node, node], farads) of the C elements inside one subcircuit."""
+    found, inside = [], False
+    for line in netlist._lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c") and len(words) >= 4:
+            found.append((head, words[1:3], spice_number(words[3])))
     return found
 
 

@@ -91,12 +91,14 @@ def lumped(block, s):
 
 def admittance(s, p):
     """The receiver's nodal admittance matrix at each s: every block on its ports, the gyrator
-    at VPOST, the photodiode and the wires at IIN and VPOST, the next stage at OUT."""
+    at VPOST, the photodiode at IIN, the wires at IIN, TOUT and VPOST, the next stage at OUT."""
     y = np.zeros((len(s), len(NODES), len(NODES)), dtype=complex)
     for block in p["blocks"].values():
         at = [NODES.index(port) for port in block["ports"]]
         y[:, np.ix_(at, at)[0], np.ix_(at, at)[1]] += lumped(block, s)
     vpost, iin, out = NODES.index("vpost"), NODES.index("iin"), NODES.index("out")
+    tout = NODES.index("tout")
+    y[:, tout, tout] += s * p["c_wtout"]
     y[:, vpost, vpost] += gyrator_y(s, p) + s * p["c_wpost"]
     y[:, iin, iin] += photodiode(s, p["c_pd"], p["r_pd"])[1] + s * p["c_wiin"]
     y[:, out, out] += s * p["c_load"]
@@ -132,7 +134,7 @@ def tia_poles(p):
     The photodiode's 50 Ohm is left out here (its pole lies above 6 GHz); chain() keeps it.
     """
     c_t = p["c_pd"] + p["c_in"] + p["c_wiin"]
-    c_l = p["c_o"] + p["c_ip"]
+    c_l = p["c_o"] + p["c_ip"] + p["c_wtout"]
     g_f, c_f, gm, g_o = p["g_f"], p["c_f"], p["gm_n"], p["g_o"]
     # (s C_T + G_f + s C_f)(g_o + G_f + s (C_L + C_f)) + (G_f + s C_f)(g_m - G_f - s C_f)
     first = np.polymul([c_t + c_f, g_f], [c_l + c_f, g_o + g_f])

@@ -5,9 +5,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-# nwell, diff, tap, poly, rpm, li, m1 to m3 and their vias
+# nwell, diff, tap, poly, rpm, li, m1 to m4 and their vias (m4 is the macro's wiring only)
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (86, 20), (67, 20), (67, 44),
-         (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)}
+         (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)}
 GAP_UM = 3.0
 
 
@@ -35,7 +35,8 @@ def main(out, paths):
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 1200, 800)
+    box = top.bbox()
+    view.save_image(out, 1200, max(400, min(1200, round(1200 * box.height() / box.width()))))
 
 
 if __name__ == "__main__":

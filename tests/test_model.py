@@ -15,7 +15,7 @@ def single_pole(r, c, gm=1e-3, g_load=1e-3):
     resistance, a resistor R to ground at IIN, a transconductance from IIN to OUT, no gyrator."""
     quiet = 1e-3   # VPOST, NB and PB tied down, so that the matrix is regular
     return {
-        "c_pd": c, "r_pd": 0.0, "c_wiin": 0.0, "c_wpost": 0.0, "c_load": 0.0,
+        "c_pd": c, "r_pd": 0.0, "c_wiin": 0.0, "c_wtout": 0.0, "c_wpost": 0.0, "c_load": 0.0,
         "gm1": 0.0, "gm2": 0.0, "k": 0.6, "r_y": 1.0, "c_y": 1e-12,
         "blocks": {
             "t": {"ports": ["iin"], "g": [[1 / r]], "c": [[0.0]]},
@@ -109,3 +109,37 @@ def test_block_run_far_from_the_receiver_fails():
     with pytest.raises(fit.FitError):
         fit.check_dc("the bias line NB", 0.0, 0.83)
     fit.check_dc("the bias line NB", 0.835, 0.83)
+
+
+# THE WIRING'S CAPACITANCE, from the extracted gl_wires
+
+WIRES = """
+.subckt gl_tia VDD VSS IIN TOUT
+C0 TOUT VSS 9f
+.ends gl_tia
+.subckt gl_wires VDD VSS IIN OUT TOUT VPOST
+Cw0 TOUT untied_substrate 4.0e-15
+Cw1 IIN untied_substrate 1.5f
+Cw2 TOUT VPOST 0.5f
+Cw3 OUT untied_substrate 7e-15
+Rsubstrate untied_substrate 0 1m
+.ends gl_wires
+"""
+
+
+def test_wire_capacitance_sums_each_net_and_counts_a_coupling_on_both():
+    wires = fit.wire_capacitance(WIRES)
+    assert wires["tout"] == pytest.approx(4.5e-15)
+    assert wires["vpost"] == pytest.approx(0.5e-15)
+    assert wires["iin"] == pytest.approx(1.5e-15)
+    assert wires["out"] == pytest.approx(7e-15)
+
+
+def test_wire_capacitance_without_gl_wires_fails():
+    with pytest.raises(fit.FitError, match="no cell gl_wires"):
+        fit.wire_capacitance(WIRES.split(".subckt gl_wires")[0])
+
+
+def test_wire_capacitance_without_a_signal_port_fails():
+    with pytest.raises(fit.FitError, match="no port vpost"):
+        fit.wire_capacitance(WIRES.replace(" TOUT VPOST\n", " TOUT\n", 1).replace("Cw2 TOUT VPOST", "Cw2 TOUT OUT"))

@@ -455,3 +455,21 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
   drains) and TOUT (its input), and the model's TIA block run did not see it: 15.39 % against the
   specification's 15 (model bench at ff, the first CI run with gl_dcr). The model's TIA fixture
   now carries gl_dcr on its ports, and the light source takes 4/0.5 units in place of 8/1: 13.9 %.
+
+## Macro
+
+- **A leaf of wiring alone has no LVS in the sign-off.** gl_wires holds only metal (DR30), and
+  `signoff run signoff/core.toml --only lvs` fails it with "the schematic holds no device"; its
+  extraction, DRC and the simulations on its extracted netlist run. The item is on the pending
+  list as a tool limit; layout/check.sh stands in (netgen's pin match, and every node that Magic
+  extracts is a port of its own, which a drawn short or a loose piece fails), and gl_rx's own
+  LVS checks every strap in place.
+- **Generator cells of the same name.** gl_tia and gl_postamp, drawn in separate sessions, both
+  hold a `sky130_fd_pr__nfet_01v8_4HRU9R`; reading both GDS into one session would give the
+  second block the first one's cell wherever the contents differ. Blocks read read-only cannot
+  be renamed, and `gds unique` renamed the first block's copy and wrote a GDS that KLayout could
+  not read back. gl_rx.tcl reads each block's GDS as Magic layout and renames its generator
+  cells after the block before the next one is read.
+- **TOUT's landing on gl_postamp.** The first via stack onto gl_postamp's side port TOUT drew
+  metal3 over the whole port, 0.295 um from the block's own TOUT via (met3.2). The landing's
+  metal3 now reaches out of the block, into the gap, not in.
