@@ -433,6 +433,21 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
 - **Light wake, attempt 3.** VO held at a diode copy of the second stage until the bias is up:
   BOFF falls at NB 0.4 to 0.65 V, before PB is up, so the copy still sat near VSS; no change, and
   a regular-Vt BOFF device fell no later. Dropped. The three light rows are on the pending list.
+- **Light wake, analysis after the three attempts.** Scratch copies of the wake deck at tt with
+  50 uA, run to 3 us with gl_dcr's nodes saved (not the bench itself). The lit wake has three
+  parts: VO climbs from VSS to the second stage's threshold through the Miller capacitor while
+  VDC is pinned at VDD (it gets there about 500 ns after PD's edge); VDC then slews from VDD to
+  0.64 V (about 400 ns); and the end of the fast mode moves the equilibrium: OUT steps by 14 mV at
+  the switch and then drifts toward the slow mode's value over microseconds. The wake is judged
+  within 2 % (about 7 mV) of the .op's OUT, 346 mV here, while the fast mode settles OUT near
+  319 mV: the two modes' equilibria differ by about 13 mV at TOUT (the pair and the mirror at
+  3 uA and at a few nA, the mirror's output at the second stage's gate). Precharging VO to a
+  diode copy of the second stage in power-down (its source opened there) and VDC to a diode copy
+  of a light-source unit brought the fast acquisition to about 250 ns after the edge, but with
+  VDC precharged to 0.77 V, which would turn the source on in the dark (the dark wake was not
+  run); a symmetric pair in place of the 3:1 one still stepped OUT by 6 mV at the switch. A lit
+  wake under 400 ns needs one equilibrium for both modes within a few mV, which the switched-tail
+  transconductor does not give. Nothing adopted; the three rows stay on the pending list.
 - **Noise margin, attempt 1.** 38 kOhm and about 5 pF on VLSF, a corner near 0.8 MHz, took the
   replica's share of the noise power at the ff, 1.62 V, 85 C crossing from 18.4 to 8.1 %, but the
   total rose from 118.6 to 119.1 nA (noise bench, `--corner ff --at vdd=1.62 --at temp=85`): the
