@@ -4,6 +4,9 @@
 * one of each unit that gl_tia repeats four times
 XMNA RT RI VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XMNB RT RI VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* input device dummies, as gl_tia's
+XMNDL VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMNDR VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XMLA RT PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLB RT PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLC RT PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -91,7 +94,7 @@ XRS1 SWR SR1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.15 ; Rs times four: the tw
 XRS2 SR1 SR VSS sky130_fd_pr__res_high_po w=5.73 l=4.15
 XMPI VPR RT SR VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.18 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMSINK VPR NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRDA1 VPR rda1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4 ; divider times four, k = 3/5
+XRDA1 VPR rda1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4 ; divider times four, k of 3/5
 XRDA2 rda1 rda2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
 XRDA3 rda2 rda3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
 XRDA4 rda3 rda4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
@@ -169,6 +172,9 @@ XMXS PU D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 XMXT PU D2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPU PU PU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMUP VLSO PU VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; pulls VLSO up
+* sense mirror dummies, one each end of the diode and up-mirror row
+XMDML VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDMR VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDNA VLSO NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four NB units pull VLSO down
 XMDNB VLSO NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDNC VLSO NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
