@@ -71,36 +71,6 @@ set apart 0.8                ;# substrate ring to substrate ring
 set abut 0.53                ;# p rings in one well
 set wells 1.8                ;# p rings in wells 1.27 apart
 set res_well 1.185           ;# res_high_po ring to an n-well
-proc p_ring {w} { return [expr {$w / 2.0 + 0.83}] }
-proc n_ring {w} { return [expr {$w / 2.0 + 0.785}] }
-proc r_ring {l} { return [expr {($l - 0.16) / 2.0 + 2.725}] }
-proc r_edge {w nx} { return [expr {($nx * ($w + 0.48) - 0.48) / 2.0 + 0.565}] }
-
-# a p device of the top row, its ring top on y_top, gap to the previous ring
-proc top {name w l nf gap} {
-    global x_next y_top
-    set edge [mos_edge $l $nf]
-    set x [on_grid [expr {$x_next + $gap + $edge}]]
-    mos $name pfet_01v8 $x [expr {$y_top - [p_ring $w]}] $w $l $nf
-    set x_next [expr {$x + $edge}]
-}
-
-# an n device of a row, its ring bottom on y_row, gap to the previous ring
-proc row {name model w l nf gap} {
-    global x_next y_row
-    set edge [mos_edge $l $nf]
-    set x [on_grid [expr {$x_next + $gap + $edge}]]
-    mos $name $model $x [on_grid [expr {$y_row + [n_ring $w]}]] $w $l $nf
-    set x_next [expr {$x + $edge}]
-}
-
-# a resistor array, its ring bottom on y_row, left ring at x_left
-proc array {name x_left w l nx} {
-    global y_row
-    res $name [on_grid [expr {$x_left + [r_edge $w $nx]}]] [on_grid [expr {$y_row + [r_ring $l]}]] $w $l $nx
-    set y_row [expr {[ring_y $name top]}]
-}
-
 # PLACEMENT
 # Left column, bottom up: the VSS half of the loop capacitor, the sense mirror, the loop's small
 # devices, the post-amplifier's sink, M1 and pull-downs, then the PG filter and the VDD half
@@ -182,43 +152,6 @@ foreach name {ccp cpg mpu mclu mrdp mlsw miy mcy msw mpi ld} {
         [expr {[ring_x $name right] + $well}] [expr {[ring_y $name top] + $well}]
 }
 
-
-# WIRING HELPERS
-# an m2 bus at an absolute y through the listed columns
-proc bus_at {name columns y} {
-    set xs {}
-    foreach j $columns {
-        set x [column $name $j]
-        lappend xs $x
-        square via1 $x $y 0.26
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    set xs [lsort -real $xs]
-    wire m2 0.4 [expr {[lindex $xs 0] - 0.1}] $y [expr {[lindex $xs end] + 0.1}] $y
-}
-
-# an m3 column through via stacks {from y ...}, on to y_end if given
-proc col {x stops {y_end {}}} {
-    set ys [concat [lmap {from y} $stops {set y}] $y_end]
-    spine $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    foreach {from y} $stops { up $from $x $y }
-}
-
-# a column's metal led sideways at the device's middle to its ring, and tied there
-proc side_tie {name j side} {
-    set x [column $name $j]
-    set y [get $name y]
-    wire m1 0.23 $x $y [ring_x $name $side] $y
-    m1_to_li [ring_x $name $side] $y
-}
-
-# a p device's ring and a column bus tied to the VDD rail at x
-proc tie_vdd {x {y {}}} {
-    global y_top y_vdd
-    up li $x $y_top m2
-    if {$y eq ""} { set y $y_top }
-    wire m2 0.4 $x $y $x $y_vdd
-}
 
 # SUPPLY RAILS
 rect m2 0 0 $width 0.8
