@@ -64,19 +64,19 @@ set wells 1.8                ;# p rings in wells 1.27 apart
 set res_well 1.185           ;# res_high_po ring to an n-well
 
 # PLACEMENT
-# Left column: the VLSF filter's halves, VSS below and VDD above, and XRVF beside them. Then the
-# input and Miller-zero resistors in one array, the n devices along VSS, the p devices under VDD,
-# the Miller capacitor in its well at VDC, the slow tail and XMIP between. The light source
-# stands at the right-hand edge, beside IIN.
+# Left column: the VLSF filter's halves, VSS below and VDD above, XRVF beside them. Then the
+# input and Miller-zero resistors in one array under the input pair, the first-stage mirror and
+# the small n devices along VSS, the p devices in one row under VDD, the Miller capacitor in its
+# well at VDC, the slow tail and XMIP in a well of their own, the latch's n devices over them
+# under its p devices. The light source stands at the right-hand edge beside IIN, XCINS under it.
 set x_cv [on_grid [expr {0.6 + $well + [mos_edge $cv_l $cv_nf]}]]
 mos cvn nfet_01v8 $x_cv [on_grid [expr {1.3 + [n_ring $cv_w]}]] $cv_w $cv_l $cv_nf
-set y_row [expr {[ring_y cvn top] + $apart}]
 res rvf [on_grid [expr {[ring_x cvn right] + $apart + [r_edge $rr_w 1]}]] \
     [on_grid [expr {1.3 + [r_ring $rvf_l]}]] $rr_w $rvf_l 1
 
 # n row
 set y_row 1.3
-set x_next [expr {[ring_x rvf right]}]
+set x_next [ring_x rvf right]
 row mns nfet_01v8 $ns_w $ns_l 1 $apart
 row mir nfet_01v8 $mir_w $mir_l 2 $apart
 row mxb nfet_01v8 $mir_w $mir_l 1 $apart
@@ -88,7 +88,7 @@ set x_nend $x_next
 
 # resistor array over the n row's left end: RIA2 RIA1 RIB1 RIB2 RZA RZB between dummies
 set y_row [expr {[ring_y mir top] + $apart}]
-array rr [expr {[ring_x mns left]}] $rr_w $rr_l 8
+array rr [ring_x mns left] $rr_w $rr_l 8
 
 # p row under VDD
 set y_top [on_grid [expr {max([ring_y cvn top] + $sub + $well + 2 * [p_ring $cv_w], \
@@ -96,8 +96,7 @@ set y_top [on_grid [expr {max([ring_y cvn top] + $sub + $well + 2 * [p_ring $cv_
 set y_vdd [expr {$y_top + 1.065}]
 set height [expr {$y_vdd + 0.4}]
 mos cvp pfet_01v8 $x_cv [expr {$y_top - [p_ring $cv_w]}] $cv_w $cv_l $cv_nf
-set x_next [ring_x cvp right]
-set x_next [expr {[ring_x rr right] - [mos_edge $pair_l [expr {$pair_nf + 2}]] * 2 + 1.6}]
+set x_next [expr {[ring_x rr right] - [mos_edge $pair_l [expr {$pair_nf + 2}]] * 2 + 1.6}]   ;# over the array
 top pair $pair_w $pair_l [expr {$pair_nf + 2}] 0
 top mtfa $tf_w $tf_l 1 $abut
 top mrb $rb_w $tf_l 1 $abut
@@ -137,18 +136,18 @@ row min nfet_01v8 $sw_w $sw_l 2 $gap
 row mfn nfet_01v8 $sw_w $sw_l 2 $gap
 row mgn nfet_01v8 $sw_w $sw_l 2 $gap
 row mgn3 nfet_01v8 $sw_w $sw_l 1 $gap
-row cins nfet_01v8 $cins_w $cins_l 1 $gap
 need {[ring_y mbon top] + $sub + $well <= [ring_y mfp bottom]} "the latch's n row reaches the p row's well"
 
 # light source at the right-hand edge: the four units under their switch, in one well
 set x_ds [on_grid [expr {max($x_nend, $x_pend, [ring_x ts0 right]) + $wells + [mos_edge $ds_l $ds_nf]}]]
-need {[ring_y cins bottom] >= [ring_y mip2 top] + $sub + $well} "XCINS reaches the tail's well"
 set y_ds [on_grid [expr {[ring_y mir top] + $sub + $well + [p_ring $ds_w] + 4.0}]]
 mos ds pfet_01v8 $x_ds $y_ds $ds_w $ds_l $ds_nf
 mos dsw pfet_01v8 $x_ds [expr {[ring_y ds top] + $abut + [p_ring $dsw_w]}] $dsw_w $dsw_l 1
-set width [on_grid [expr {max([ring_x ds right] + $well, [ring_x cins right]) + 0.6}]]
-need {[ring_x cins left] >= [ring_x ts0 right] || [ring_y cins bottom] >= [ring_y mip2 top] + $sub + $well} \
-    "XCINS sits on the tail"
+set width [on_grid [expr {[ring_x ds right] + $well + 0.6}]]
+# XCINS in the corner under the light source
+mos cins nfet_01v8 [expr {[ring_x ds right] - [mos_edge $cins_l 1]}] [on_grid [expr {1.3 + [n_ring $cins_w]}]] \
+    $cins_w $cins_l 1
+need {[ring_y cins top] + $sub <= [ring_y ts0 bottom] - $well} "XCINS reaches the tail's well"
 
 # n-wells: the VDD row joined, the tail and XMIP, the light source; the capacitor's is its own
 foreach name {cvp pair mtfa mrb mclx mpfd mswf mcld ml2 mfp mgp mbop} {
@@ -266,7 +265,8 @@ wire m2 0.4 [unit rr 6] $y_rrt $x_voz $y_rrt
 col $x_voz [list m1 [gate_y cm1 top] m1 [gate_y cm2 bottom] m2 $y_rrt]
 
 # VDC: the Miller capacitor (every column and its well), XMS2, XML2, XMCLD, the light source's
-# gates and the pin, on one m2 line through the capacitor's upper bus and one spine
+# gates and the pin: the capacitor's buses, one spine at its right edge, one m2 line under the
+# slow tail's links to the light source
 set y_vdc [bus cm1 [range 0 $cm_nf] top]
 set y_vdc2 [bus cm2 [range 0 $cm_nf] bottom]
 set x_vdc [ring_x cm1 right]
@@ -286,7 +286,8 @@ side_tie mcld 1 right
 wire m2 0.4 [column ml2 1] $y_l2d [column mcld 0] $y_l2d
 col $x_vdc [list m2 $y_vdl m2 $y_vdc m2 $y_vdc2 m2 $y_l2d] [expr {$height - 0.35}]
 
-# SLOW TAIL: VDD on XMTS6's column, PS off XMTS1's; the gates joined in m1 on the left
+# SLOW TAIL: XMTS6 (the bottom finger) from VDD up to XMTS1 (the top one) at PS, each
+# finger's free column linked to the next one's in m2; the gates joined in m1 on the left
 set x_pbs [expr {[ring_x ts0 left] + 0.15}]
 for {set i 0} {$i < $ts_n} {incr i} {
     set y [expr {[get ts$i y] + 0.01}]
@@ -361,8 +362,8 @@ col $x_xb [list m2 $y_xb m2 $y_xbi m2 $y_xbp]
 col $x_inxb [list m2 $y_xbi m1 [gate_y min bottom]]
 
 # THE LATCH
-# VSS through the rings, joined in li along the row and tied at XCINS's right-hand side
-foreach {a b} {mbon min min mfn mfn mgn mgn mgn3 mgn3 cins} {
+# VSS through the rings, joined in li along the row and taken down to the rail right of the tail
+foreach {a b} {mbon min min mfn mfn mgn mgn mgn3} {
     wire li 0.3 [ring_x $a right] [get min y] [ring_x $b left] [get min y]
 }
 side_tie mbon 0 left
@@ -371,12 +372,15 @@ foreach name {min mfn mgn} {
     side_tie $name 2 right
 }
 side_tie mgn3 1 right
-bus cins {0 1} bottom
-set x_vsr [expr {[ring_x cins right] + 0.05}]
-set y_cns [expr {[get cins y] + [bus_dy $cins_w bottom]}]
-wire m2 0.4 [column cins 1] $y_cns $x_vsr $y_cns
-wire m2 0.4 $x_vsr $y_cns $x_vsr 0.4
-up li [ring_x cins right] $y_cns m2
+set x_cin [expr {[ring_x ts0 right] + 0.665}]     ;# INS down to XCINS
+set x_vsl [expr {$x_cin + 0.7}]                   ;# the latch's VSS
+set y_vsl [expr {[ring_y mgn3 bottom] + 0.4}]
+up li [ring_x mgn3 right] $y_vsl m2
+wire m2 0.4 [ring_x mgn3 right] $y_vsl $x_vsl $y_vsl
+col $x_vsl [list m2 $y_vsl m2 0.4]
+set y_cns [bus cins {0 1} bottom]
+wire m2 0.4 [column cins 0] $y_cns [column cins 0] 0.4
+up li [column cins 0] [ring_y cins bottom] m2
 # INS: XMIN's middle column, XMIP2's drain, XCINS, XMFN1 and XMFP1, on an m2 line under the row
 set y_ins [expr {[ring_y min bottom] - 0.5}]
 set y_inm [expr {[get min y] + 0.01}]
@@ -394,12 +398,10 @@ set x_infn [expr {([ring_x min right] + [ring_x mfn left]) / 2.0}]
 gate mfn 0 0 bottom $x_infn
 up m1 $x_infn [gate_y mfn bottom] m2
 wire m2 0.4 $x_infn [gate_y mfn bottom] $x_infn $y_ins
-set x_cing [expr {([ring_x mgn3 right] + [ring_x cins left]) / 2.0}]
-gate cins 0 0 bottom $x_cing
-up m1 $x_cing [gate_y cins bottom] m2
-wire m2 0.4 $x_cing [gate_y cins bottom] $x_cing $y_ins
+gate cins 0 0 top
+col $x_cin [list m1 [gate_y cins top] m2 $y_ins]
 set x_infp [expr {[ring_x mbon left] + 0.8}]
-wire m2 0.4 $x_infp $y_ins $x_cing $y_ins
+wire m2 0.4 $x_infp $y_ins $x_cin $y_ins
 gate mfp 0 0 bottom $x_infp
 col $x_infp [list m2 $y_ins m1 [gate_y mfp bottom]]
 # BOFF: XMBON and XMBOP to XMIP2, XMIN2, XMGP2 and XMGN2, on an m2 line over the row
@@ -437,7 +439,7 @@ wire m2 0.4 [column mfp 2] $y_fpo $x_mfpg $y_fpo
 gate mgp 0 0 bottom $x_mfpg
 col $x_mfpg [list m2 $y_fpo m1 [gate_y mgp bottom] m2 $y_f]
 wire m2 0.4 $x_mfpg [gate_y mgp bottom] $x_mfpg $y_fpo
-set x_g3 [expr {([ring_x mgn3 right] + [ring_x cins left]) / 2.0 - 0.5}]
+set x_g3 [expr {[ring_x mgn3 right] + 0.1}]
 gate mgn3 0 0 top $x_g3
 gate mgn3 0 0 bottom
 col $x_g3 [list m1 [gate_y mgn3 top] m2 $y_f]
@@ -573,12 +575,7 @@ foreach name {mns mir mxb ms2 mclo mtfc mpfn} {
     up li [get $name x] [ring_y $name bottom] m2
     wire m2 0.4 [get $name x] [ring_y $name bottom] [get $name x] 0.4
 }
-set y_mirs [expr {[get mir y] + [bus_dy $mir_w bottom]}]
-bus mir 1 bottom
-foreach name {ms2} y [list $y_s2s] {
-    wire m2 0.4 [column $name 1] $y [column $name 1] [ring_y $name bottom]
-}
-side_tie mclo 1 right
+wire m2 0.4 [column ms2 1] $y_s2s [column ms2 1] [ring_y ms2 bottom]
 
 # PORTS
 pin VDD 1 m2 1.0 $y_vdd

@@ -71,14 +71,17 @@ set apart 0.8                ;# substrate ring to substrate ring
 set abut 0.53                ;# p rings in one well
 set wells 1.8                ;# p rings in wells 1.27 apart
 set res_well 1.185           ;# res_high_po ring to an n-well
+
 # PLACEMENT
-# Left column, bottom up: the VSS half of the loop capacitor, the sense mirror, the loop's small
-# devices, the post-amplifier's sink, M1 and pull-downs, then the PG filter and the VDD half
-# under the rail. Right column, bottom up: the TIA's input device and sink, the RSK, RPD, Rf,
-# RLS and RS, divider and R_Y arrays, and the p devices in one row under VDD.
+# Left column: the loop capacitor's VSS half along VSS, the sense mirror and VLSO's pull-down
+# over it, the PG filter and the VDD half under VDD. Right column, bottom up: the input device
+# and sink, the RSK, RPD and Rf arrays, RLS beside RS, the divider and R_Y arrays, then the p
+# devices in one row under VDD; the post-amplifier's sink, M1 and pull-downs, the ready
+# detector and VLSO's clamps sit under the row's short devices, RT's and VPR's pull-downs right
+# of the load, on RT's spine.
 set x_cap [on_grid [expr {0.6 + $well + [mos_edge $cc_l $cc_nf]}]]
 mos ccn nfet_01v8 $x_cap [on_grid [expr {1.3 + [n_ring $cc_w]}]] $cc_w $cc_l $cc_nf
-set x_left [expr {[ring_x ccn left]}]
+set x_left [ring_x ccn left]
 
 set y_row [expr {[ring_y ccn top] + $apart}]
 set x_next [expr {$x_left - $apart}]
@@ -87,7 +90,6 @@ set y_row [expr {[ring_y mir top] + $apart}]
 set x_next [expr {$x_left - $apart}]
 row mdn nfet_01v8 $mir_w $mir_l $mdn_nf $apart
 
-# right column
 set x_r [expr {[ring_x ccn right] + $res_well + $well + 2.0}]
 set y_row 1.3
 set x_next [expr {$x_r - $apart}]
@@ -109,7 +111,6 @@ array rd $x_r $unit_w $rd_l [expr {$rda_units + $rdb_units + 2}]
 set y_row [expr {$y_row + $apart}]
 array ry $x_r $unit_w $rd_l [expr {$ry_units + 2}]
 
-# top row
 set y_top [on_grid [expr {[ring_y ry top] + $res_well + $well + [p_ring $mpi_w] * 2}]]
 set y_vdd [expr {$y_top + 1.065}]
 set height [expr {$y_vdd + 0.4}]
@@ -151,7 +152,6 @@ foreach name {ccp cpg mpu mclu mrdp mlsw miy mcy msw mpi ld} {
     rect nwell [expr {[ring_x $name left] - $well}] [expr {[ring_y $name bottom] - $well}] \
         [expr {[ring_x $name right] + $well}] [expr {[ring_y $name top] + $well}]
 }
-
 
 # SUPPLY RAILS
 rect m2 0 0 $width 0.8
@@ -196,7 +196,6 @@ wire m2 0.4 [column mdn 1] $y_mdnd $x_vlso $y_mdnd
 set y_mcld [bus mcl 1 top]
 bus mcl {0 2} bottom
 wire m2 0.4 $x_vlso $y_mcld [column mcl 1] $y_mcld
-up m2 [column mcl 0] [expr {[get mcl y] + [bus_dy $mcl_w bottom]}] m2
 wire m2 0.4 [column mcl 0] [expr {[get mcl y] + [bus_dy $mcl_w bottom]}] [column mcl 0] [ring_y mcl bottom]
 up li [column mcl 0] [ring_y mcl bottom] m2
 set y_mpuv [expr {[get mpu y] + [bus_dy $mpu_w bottom]}]
@@ -323,9 +322,6 @@ foreach {name k side} [list rsk $rf_units bottom rpd 1 top] {
 # RLS1 (left) from LSWR to RLS8 at LSR; RS1 from SWR to RS2 at SR
 series rls 1 $rls_units
 series rs 0 1
-foreach side {top bottom} {
-    wire m1 0.5 [unit rs 0] [pad_y rs $side] [unit rs 0] [pad_y rs $side]
-}
 # divider: RDA1 (right) from VPR, G1R after eight units, RDB12 (left) to VSS; R_Y likewise
 set k_g1 [expr {$rf_units - $rda_units}]
 series rd $rf_units 1

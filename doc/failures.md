@@ -285,6 +285,49 @@ schematic cells swapped and the sign-off's .spiceinit (scratch).
   also matched XMLS, the 19th unit of the TIA's load: at that revision the level-shift share at
   tt was 17.35 %, not 17.40 %.
 
+## Drawn blocks
+
+gl_replica and gl_dcr, drawn by `layout/gl_replica.tcl` and `layout/gl_dcr.tcl`; the failures
+below were caught by the designer's check (`make layout`: Magic's DRC, then netgen).
+
+- **The replica's input gates on VSS.** The input device's top gate bar, stretched sideways to
+  RI's spine, ran over the right-hand dummy's top contact, which is tied to VSS; LVS found both
+  input fingers gated by VSS. The two gate bars now meet in an m3 stub at the device's middle, and RI reaches
+  that stub in m2.
+- **A row placed on the previous row's height.** The ready detector's row reused the height left
+  by the pull-downs beside the load, so the NB line passed under XMRDN and XMSINK and missed
+  their gates (netgen: one NB gate alone). Each row now sets its own height.
+- **PD on RT.** XMPDV's gate was joined to XMTPD's by an m2 jog that crossed RT's line into the
+  post-amplifier's gate. The two gates are joined in m1 beside the devices.
+- **A li bridge on two ring corners.** XMCL's guard ring stands left of R_Y's ring, and a
+  vertical li bridge between them sat on both rings' corners (li spacing). XMCL's ring is joined
+  sideways to XMRDN's.
+- **A comment read as a property.** netgen took "k = 3/5" in RDA1's comment for a parameter
+  (property error in the designer's LVS). The comment says "k of 3/5".
+- **Series devices shorted by one bus.** The slow tail's six fingers each got one m2 bus over both
+  columns, which shorts each device (XMTS); each column now has its own via.
+- **Five shorts in gl_dcr, each from two wires of different nets drawn on one spot** (Magic's DRC
+  sees one shape, netgen the merged net): NB's column at XMBON's top gate and PB's column 0.3 um
+  apart in m3; XMPFN's PF via on the tail's gate bar inside the FB line; XMBOP's BOFF column 0.13
+  um from XMFN's F column; the VDC line to the light source across the slow tail's m2 links; the
+  tail well's VDD tie across XMDSW's DS bus. Fixes: VDC's column on the Miller capacitor's ring
+  edge (PB's beside it) and NB on XMBON's bottom gate; FB's line over the PS line; BOFF taken
+  0.85 um right of XMBOP's drain; VDC run under the tail's first link; DS taken low on XMDSW.
+- **F stopped short.** The F line began at XMFN's column, right of XMGP's F column, so the latch's
+  p side had an F of its own (netgen: F split in two). The line starts at XMGP's column.
+- **The light loop's dead zone moved with the drawn pair.** XMA (10/0.5) and XMB (30/0.5) as single
+  devices put TOUT 44.0 mV over RT on 20 uA of light at tt, the light source returning 10.18 uA;
+  drawn as equal 5/0.5 units, interleaved B B B A A B B B, the same .op gives 48.5 mV and 9.18 uA
+  (ss 10.92 to 10.07 uA, ff 7.51 to 6.23 uA; `signoff sim signoff/core.toml block_dcr --corner C
+  --samples 0`, the schematic with `--schematic`). Equal 10/0.5 units, which cannot be placed in
+  common centroid, give 47.9 mV and 9.31 uA at tt: the shift comes from the two sides being made
+  of one unit, not from the unit's width. The equal units stay; the schematic's "about 37 mV
+  (7 uA)" was already 44 mV and 9.8 uA at this .op.
+- **Two block benches refused.** block_replica had no VTUNE value, which lives in
+  benches/common.spice beside a photodiode and a load that would float there; the deck sets the
+  nominal itself. block_dcr included common.spice without the buffer, and signoff refused the
+  200 fF load alone on OUT; the deck instantiates gl_buffer, as gl_rx does.
+
 ## Measurement
 
 - **The noise band stopped short.** The noise bench swept `dec 100 10k 250meg`, whose last
