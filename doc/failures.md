@@ -323,6 +323,12 @@ below were caught by the designer's check (`make layout`: Magic's DRC, then netg
   common centroid, give 47.9 mV and 9.31 uA at tt: the shift comes from the two sides being made
   of one unit, not from the unit's width. The equal units stay; the schematic's "about 37 mV
   (7 uA)" was already 44 mV and 9.8 uA at this .op.
+- **A fault on the schematic only, again.** dcr_switch_polarity patched gl_dcr's schematic alone;
+  once gl_dcr is drawn the rows simulate its extracted netlist, which the patch left as it was,
+  so light_link_50 could not catch it. The patch now also moves the switch's gate from the PD
+  line to the PDB line in `layout/gl_dcr.tcl`, and the fault redraws (`make draw`); the patched
+  cell matches the patched schematic, and the light bench at tt counts 95 errors on 50 uA
+  (`signoff sim signoff/gleam-link.toml light --corner tt --samples 0`, patch applied).
 - **Two block benches refused.** block_replica had no VTUNE value, which lives in
   benches/common.spice beside a photodiode and a load that would float there; the deck sets the
   nominal itself. block_dcr included common.spice without the buffer, and signoff refused the
