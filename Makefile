@@ -10,7 +10,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 # THE DRAWN CORE'S FILES
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE := gl_tia gl_postamp
+CORE := gl_tia gl_postamp gl_replica gl_dcr
 # the macro: gl_rx.tcl places the blocks and draws the wiring leaf through gl_wires.tcl
 MACRO := gl_wires gl_rx
 GDS := $(CORE:%=build/layout/%.gds) $(MACRO:%=build/layout/%.gds)
