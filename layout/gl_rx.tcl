@@ -77,8 +77,8 @@ set direct {
 set pins {IIN {gl_tia IIN} OUT {gl_buffer OUT} PD {gl_bias PD} VTUNE {gl_postamp VTUNE}}
 # track order in each channel, nearest the blocks first; a net that is not there is skipped
 set order {
-    B {IIN VTUNE OUT NB PD PDB}
-    M {VLSF PB PDB PD NB PG VLS RT}
+    B {IIN VTUNE OUT NB PD PDB VLS}
+    M {OUT VLSF PB PDB PD NB PG VLS RT}
     T {NB PB PD PDB PG VLS RT}
 }
 
