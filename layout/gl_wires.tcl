@@ -28,14 +28,18 @@ proc vertical {net x y1 y2} {
 rect m2 0 $y_bottom $x_right [expr {$y_bottom + 0.8}]
 rect m2 0 $y_top $x_right [expr {$y_top + 0.8}]
 rect m2 0 $y_bottom $rail [expr {$y_top + 0.8}]
-# VDD: each row's rail at its tallest block, a plate down onto a shorter block's rail, and the
-# riser at the right edge
+# VDD: each row's rail at its tallest block, 2 um drops about 10 um apart onto a shorter block's
+# rail (a plate would be wide metal2, which needs 0.28 um to the block's own metal2 under its rail),
+# and the riser at the right edge
 foreach row [list $bottom $top] y_row [list $y_bottom $y_top] {
     set y_vdd [expr {$y_row + [row_height $row]}]
     rect m2 $x_left [expr {$y_vdd - 0.8}] $width $y_vdd
     foreach name $row {
-        if {$blk($name,h) < [row_height $row] - 0.001} {
-            rect m2 $bx($name) [expr {$y_row + $blk($name,h) - 0.8}] [expr {$bx($name) + $blk($name,w)}] $y_vdd
+        if {$blk($name,h) > [row_height $row] - 0.001} continue
+        set n [expr {int(ceil(($blk($name,w) - 2.0) / 10.0)) + 1}]
+        for {set i 0} {$i < $n} {incr i} {
+            set x [expr {$bx($name) + 1.0 + $i * ($blk($name,w) - 2.0) / ($n - 1)}]
+            rect m2 [expr {$x - 1.0}] [expr {$y_row + $blk($name,h) - 0.8}] [expr {$x + 1.0}] $y_vdd
         }
     }
 }

@@ -308,3 +308,13 @@ def test_stb_deck_mirrors_gl_rx():
     assert ["irep_probe", "0", "vlsr", "dc", "0", "ac", "0"] in deck
     assert ["vdcr_probe", "toutd", "tout", "dc", "0", "ac", "0"] in deck
     assert ["idcr_probe", "0", "toutd", "dc", "0", "ac", "0"] in deck
+
+
+def test_core_deck_mirrors_gl_rx_without_breaks():
+    rx = (ROOT / "cells" / "gl_rx.spice").read_text().lower().splitlines()
+    deck_nodes = {"vss": "0"}
+    body = rx[1:next(index for index, line in enumerate(rx) if line.startswith(".ends"))]
+    expected = {tuple([tokens[0]] + [deck_nodes.get(token, token) for token in tokens[1:]])
+                for tokens in _elements(body)}
+    deck = _elements((ROOT / "benches" / "core_ac.sp").read_text().splitlines()[1:])
+    assert {tuple(tokens) for tokens in deck if tokens[0][0] in "xc"} == expected
