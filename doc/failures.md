@@ -537,3 +537,11 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
 - **TOUT's landing on gl_postamp.** The first via stack onto gl_postamp's side port TOUT drew
   metal3 over the whole port, 0.295 um from the block's own TOUT via (met3.2). The landing's
   metal3 now reaches out of the block, into the gap, not in.
+- **A VDD plate as wide metal2.** The first rails filled the space over a shorter block with one
+  metal2 plate down to its VDD rail; over the buffer the plate made the rail wide metal, which
+  needs 0.28 um to the block's own metal2 under it (met2.3b, 2 errors). 2 um drops about 10 um
+  apart join the rails instead.
+- **The core bench held the macro.** With gl_rx listed in the kind-analog configuration, the core
+  bench, which instantiated gl_rx, simulated the flat macro, and its rows about gl_tia and
+  gl_postamp were not measured ("bench core_ac holds only gl_rx"). It now instantiates gl_rx's
+  blocks and gl_wires by name, one for one, and a test holds it in step with cells/gl_rx.spice.
