@@ -10,7 +10,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 # THE DRAWN CORE'S FILES
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE := gl_tia gl_postamp
+CORE := gl_tia gl_postamp gl_bias gl_buffer
 GDS := $(CORE:%=build/layout/%.gds)
 
 .PHONY: sim ac noise wake rewake powerup stb level light psrr stb_dcr test pytest signoff model eye layout draw extract plot curves flow seq corner-check

@@ -16,7 +16,7 @@ XMCN1_5 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 XMCN1_6 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN1_7 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN1_8 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN2_1 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; K = 4
+XMCN2_1 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; K of 4
 XMCN2_2 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN2_3 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCN2_4 VP VN SRC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,6 +76,23 @@ XMCP4_5 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=
 XMCP4_6 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP4_7 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCP4_8 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Dummies at the ends of the drawn rows: ten NB units, six PB units
+XMCND1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND6 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND9 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCND10 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCPD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPD3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPD4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPD5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPD6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * START-UP
 * The pull-up is gated by PD itself, so nothing stands in power-down. The injector
@@ -108,12 +125,22 @@ XMPBDC PBC PBC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 * LINE FILTERS
 * With their gate loads (estimated from gate area) NB's corner sits near 4 MHz, for noise, and
 * PB's near 12 MHz, so that the TIA loads settle before the replica loop takes VLS over.
-* Alone at tt, ss, ff: RNB 29.6, 32.2, 26.5 kOhm (the undrawable w=1, l=90: 29.6, 32.4, 26.4);
-* RPB 7.52, 8.20, 6.73 kOhm (w=1, l=22: 7.53, 8.24, 6.70). Both carry no DC current: 0.69 um, least area.
-XRNB NBC NB VSS sky130_fd_pr__res_high_po w=0.69 l=61.76 ; 29.6 kOhm, NB load about 0.75 pF
-XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; about 0.6 pF
-XRPB PBC PB VSS sky130_fd_pr__res_high_po w=0.69 l=14.86 ; 7.52 kOhm, PB load about 1 pF
-XCPB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; about 0.5 pF
+* Alone at tt, ss, ff: RNB 29.6, 32.3, 26.5 kOhm (the undrawable w=1, l=90: 29.6, 32.4, 26.4);
+* RPB 7.52, 8.21, 6.73 kOhm (w=1, l=22: 7.53, 8.24, 6.70). Both carry no DC current: 0.69 um, least area.
+* Each is drawn as units in series: RNB five, from a top pad to a bottom pad beside C_NB, RPB
+* two, both ends on top pads; the units are shorter than a fifth and a half of one long resistor
+* by their end terms.
+XRNB1 NBC NBF1 VSS sky130_fd_pr__res_high_po w=0.69 l=11.46 ; 29.6 kOhm in five, NB load about 0.75 pF
+XRNB2 NBF1 NBF2 VSS sky130_fd_pr__res_high_po w=0.69 l=11.46
+XRNB3 NBF2 NBF3 VSS sky130_fd_pr__res_high_po w=0.69 l=11.46
+XRNB4 NBF3 NBF4 VSS sky130_fd_pr__res_high_po w=0.69 l=11.46
+XRNB5 NBF4 NB VSS sky130_fd_pr__res_high_po w=0.69 l=11.46
+* The capacitors are two fingers of 8 um, not four of 4: half the poly ends, whose fringe loads
+* the line (C_NB's four fingers alone put 12 fF more on NB)
+XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; about 0.6 pF
+XRPB1 PBC PBF1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.87 ; 7.52 kOhm in two, PB load about 1 pF
+XRPB2 PBF1 PB VSS sky130_fd_pr__res_high_po w=0.69 l=6.87
+XCPB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; about 0.5 pF
 
 * LINE CLAMPS
 XMCLNB1 NBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

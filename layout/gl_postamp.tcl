@@ -67,13 +67,6 @@ proc top {name w l nf gap} {
     set x_next [expr {$x + $edge}]
 }
 
-# an m3 column through via stacks {from y ...}, on to y_end if given
-proc col {x stops {y_end {}}} {
-    set ys [concat [lmap {from y} $stops {set y}] $y_end]
-    spine $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    foreach {from y} $stops { up $from $x $y }
-}
-
 # a top-row ring tied at x, and an m2 stub from y to the VDD rail
 proc tie_vdd {x y} {
     global y_top y_vdd

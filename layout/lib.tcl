@@ -58,6 +58,13 @@ proc spine {x y1 y2} {
     wire m3 0.4 $x $y1 $x $y2
 }
 
+# an m3 column through via stacks {from y ...}, on to y_end if given
+proc col {x stops {y_end {}}} {
+    set ys [concat [lmap {from y} $stops {set y}] $y_end]
+    spine $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach {from y} $stops { up $from $x $y }
+}
+
 # ports sit 0.35 inside an edge: m3 ones on the bottom or top edge, m2 ones on a side
 proc pin {name index layer x y} {
     if {$layer eq "m3"} {
@@ -139,6 +146,15 @@ proc bus {name columns side} {
     set xs [lsort -real $xs]
     wire m2 0.4 [expr {[lindex $xs 0] - 0.1}] $y [expr {[lindex $xs end] + 0.1}] $y
     return $y
+}
+
+# via1 and its metal1 pad on the listed columns at y, under an m2 line drawn apart
+proc vias {name columns y} {
+    foreach j $columns {
+        set x [column $name $j]
+        square via1 $x $y 0.26
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
 }
 
 proc range {first last {step 1}} {

@@ -285,6 +285,55 @@ schematic cells swapped and the sign-off's .spiceinit (scratch).
   also matched XMLS, the 19th unit of the TIA's load: at that revision the level-shift share at
   tt was 17.35 %, not 17.40 %.
 
+## Drawn blocks
+
+- **Shared guard rings.** gl_bias's unit arrays and gl_buffer's rows abut single-finger (or
+  multi-finger) generator cells so that neighbours share a guard-ring strip; each cell drew its
+  own contacts on it, and Magic refused the overlapping contacts of two subcells (384 errors,
+  licon.2 and subcell overlap). Every cell after the first in a row is drawn without contacts on
+  its left strip (`glc 0`), and a row over another without them on its bottom strip (`gbc 0`).
+- **Comments read as properties.** The designer's netgen run (`make layout`) read words with
+  "=" after a ";" comment as device properties ("L >= 0.3" in gl_buffer, "K = 4" in gl_bias) and
+  reported property errors. The two comments are reworded.
+- **Drain metal of a single finger.** `viasrc 30` on a one-finger cell keeps the middle third
+  of its drain metal, not the bottom, and the core rows' VP vias sat off it (224 metal1 errors).
+  VP (and the PMOS rows' VN) now run in the middle of their rows.
+- **X on VN, NB on VN.** Twice a via stack's pad met a neighbour of another net: the VN stack on
+  XMSDET's gate touched X's m2 (LVS: no net X, XMSCLR unmatched), and after the channel's line
+  order changed RNB's NB column and XMCLN's VN column, 0.34 um apart, overlapped on m3. Both
+  moved; each column now has its own x wherever its span overlaps another's.
+- **The wake at ff.** With both blocks drawn the nominal wake at ff rose from 362.8 to 380.5 ns
+  (VTUNE 0.6 V: 364.5 to 382.7; `signoff sim signoff/gleam-link.toml wake --corner ff --samples 0`
+  against the same with the two blocks' schematics). Rerunning the deck with each block's wiring
+  capacitors removed put the cause on NB: its line filter (29.6 kOhm into about 1.4 pF) sets the
+  wake, and each fF on NB cost about 0.15 to 0.2 ns; gl_bias added 25 fF to NB and gl_buffer 40,
+  of which the tail's 64 fingers alone (their poly and contact fringes) carry 27 and C_NB's four
+  fingers 12. X (2.9 fF, charged by the 1.4 uA pull-up) cost 2.5 ns of bias start, and VN and VP
+  (about 80 fF each) 2 ns. Fixes: NB leaves the m2 channel in gl_bias: RNB is five units, from
+  NBC on a top pad to NB on a bottom pad beside C_NB, whose gates take NB's port; XMCLNB2 moved
+  from the clamps to the NB resistor; C_NB and C_PB are two 8 um fingers, not four of 4. In
+  gl_buffer NB's port moved to the top, near row 2, and NB runs on the far side of TAILS from OUT
+  with the tail's gate contacts on that side only. The start-up's X was compacted; VN and VP
+  are no longer neighbours in the channel, their columns sit beside the PMOS array, and the
+  mirror drains' metal covers only the middle third. NB fell to 13.6 fF (gl_bias) and 37.8 fF
+  (gl_buffer), X to 2.3 fF, VN and VP to 62 and 73 fF. The nominal wake at ff is now 376.8 ns
+  (VTUNE 0.6 V: 379.0), still 14.5 ns over the schematics' (open: the row with 30 samples at ff
+  and VTUNE 0.6 V read 383.8 ns in the CI run of 7158cf7).
+- **NB's coupling was not the cause.** The first fix for the wake put TAILS between OUT and NB
+  in gl_buffer (NB to OUT 9.1 to 5.9 fF) on the idea that OUT's swing disturbed NB; the wake at ff
+  moved by 0.75 ns only. NB's total capacitance, not its coupling, sets it.
+- **The buffer tail's probe.** The wake bench read the tail's V_DSAT from XMTAIL by name, which
+  extraction renames once gl_buffer is drawn. It now reads a probe copy of one tail finger, as
+  for M1 and the post-amplifier; the tail margin at tt is unchanged (216.51 mV).
+- **Faults on the schematic only.** narrow_follower and no_startup patched only the schematics,
+  which the drawn cells replace in every row. Each patch now changes the layout script as well
+  (the follower's fingers 5/8 um wide; the start-up's four devices and their wiring gone) and
+  `make draw` rebuilds before the fault runs. The first narrow follower drew its VPOST line on the
+  VDD rail (the rows close up when the follower is narrow); the rail now clears that line, and
+  the follower's gate bar covers the generator's off-grid pads. Both patched cells pass Magic's
+  DRC and signoff's LVS; buffer_pole reads 1330 MHz at ff_cold with the fault, and without the
+  start-up the wake has no value at tt and the power-up none at ss and ff_cold.
+
 ## Measurement
 
 - **The noise band stopped short.** The noise bench swept `dec 100 10k 250meg`, whose last
