@@ -88,7 +88,7 @@ set x_nend $x_next
 
 # resistor array over the n row's left end: RIA2 RIA1 RIB1 RIB2 RZA RZB between dummies
 set y_row [expr {[ring_y mir top] + $apart}]
-array rr [ring_x mns left] $rr_w $rr_l 8
+res_row rr [ring_x mns left] $rr_w $rr_l 8
 
 # p row under VDD
 set y_top [on_grid [expr {max([ring_y cvn top] + $sub + $well + 2 * [p_ring $cv_w], \
