@@ -96,20 +96,20 @@ set x_next [expr {$x_r - $apart}]
 row xin nfet_01v8 $in_w $in_l [expr {$in_nf + 2}] $apart
 row msk nfet_01v8 $msk_w $msk_l 1 $apart
 set y_row [expr {[ring_y xin top] + $apart}]
-array rsk $x_r $unit_w $rf_l [expr {$rf_units + 2}]
+res_row rsk $x_r $unit_w $rf_l [expr {$rf_units + 2}]
 set y_row [expr {$y_row + $apart}]
-array rpd $x_r $unit_w $rf_l [expr {$rf_units + 2}]
+res_row rpd $x_r $unit_w $rf_l [expr {$rf_units + 2}]
 set y_row [expr {$y_row + $apart}]
-array rf $x_r $unit_w $rf_l [expr {$rf_units + 2}]
+res_row rf $x_r $unit_w $rf_l [expr {$rf_units + 2}]
 set y_row [expr {$y_row + $apart}]
 set y_rs $y_row
-array rls $x_r $unit_w $rf_l [expr {$rls_units + 2}]
+res_row rls $x_r $unit_w $rf_l [expr {$rls_units + 2}]
 set y_row $y_rs
-array rs [expr {[ring_x rls right] + $apart}] $rs_w $rs_l 2
+res_row rs [expr {[ring_x rls right] + $apart}] $rs_w $rs_l 2
 set y_row [expr {max($y_row, [ring_y rls top]) + $apart}]
-array rd $x_r $unit_w $rd_l [expr {$rda_units + $rdb_units + 2}]
+res_row rd $x_r $unit_w $rd_l [expr {$rda_units + $rdb_units + 2}]
 set y_row [expr {$y_row + $apart}]
-array ry $x_r $unit_w $rd_l [expr {$ry_units + 2}]
+res_row ry $x_r $unit_w $rd_l [expr {$ry_units + 2}]
 
 set y_top [on_grid [expr {[ring_y ry top] + $res_well + $well + [p_ring $mpi_w] * 2}]]
 set y_vdd [expr {$y_top + 1.065}]
