@@ -75,12 +75,20 @@ set direct {
 }
 # the macro's pins: at the edge that the port faces, or at the nearer side on the net's track
 set pins {IIN {gl_tia IIN} OUT {gl_buffer OUT} PD {gl_bias PD} VTUNE {gl_postamp VTUNE}}
-# track order in each channel, nearest the blocks first; a net that is not there is skipped
+# Track order in each channel and riser order at the sides, nearest the blocks first; a net that
+# is not there is skipped. A bar is two empty tracks: the bias lines (NB, PB, PG) stand 2.6 um
+# from PD, PDB and VLS, which step at a wake and would kick them (at 0.6 um, 9 fF from PD to NB
+# lengthened the wake at ff by several ns).
 set order {
-    B {IIN VTUNE OUT NB PD PDB VLS}
-    M {OUT VLSF PB PDB PD NB PG VLS RT}
-    T {NB PB PD PDB PG VLS RT}
+    B {IIN VTUNE OUT | NB | VLS PD PDB}
+    M {OUT VLSF RT | PB NB PG | VLS PD PDB}
+    T {RT | NB PB PG | VLS PD PDB}
 }
+set riser_order {PB PG | VLSF RT OUT IIN VTUNE | VLS PD PDB}
+# NB rises in a wider gap left of gl_tia, between its ports under the row and over it, not at a
+# side: 60 um less of it each way, and every fF on NB lengthens the wake (at ff by 2.6 ns for 17 fF)
+set gap_risers {NB gl_tia}
+set gap_wide 3.0
 
 # PLAN
 # the channel that a port faces, from its own box in its block
@@ -101,9 +109,21 @@ foreach {net ports} $nets {
         if {$net ni $tracks($ch)} { lappend tracks($ch) $net }
     }
 }
+# the nets of a list that are present, with one bar between groups that both have some
+proc slots {list present} {
+    set out {}
+    foreach net $list {
+        if {$net eq "|"} {
+            if {[llength $out] && [lindex $out end] ne "|"} { lappend out | }
+        } elseif {$net in $present} {
+            lappend out $net
+        }
+    }
+    return [expr {[lindex $out end] eq "|" ? [lrange $out 0 end-1] : $out}]
+}
 foreach {ch list} $order {
     foreach net $tracks($ch) { need {$net in $list} "no place for $net in channel $ch's order" }
-    set tracks($ch) [lmap net $list { expr {$net in $tracks($ch) ? $net : [continue]} }]
+    set tracks($ch) [slots $list $tracks($ch)]
 }
 foreach {net ports} $nets {
     set channels($net) [lsort -unique [lmap {name port} $ports { facing $name $port }]]
@@ -117,6 +137,7 @@ proc row_height {row} {
 foreach row [list $bottom $top] {
     set x 0
     foreach name $row {
+        if {$name in [dict values $gap_risers]} { set x [expr {$x - $gap + $gap_wide}] }
         set bx($name) $x
         set x [expr {$x + $blk($name,w) + $gap}]
     }
@@ -128,39 +149,52 @@ set row_w [expr {max($row_end($bottom), $row_end($top))}]
 set risers(left) {}
 set risers(right) {}
 foreach {net ports} $nets {
-    if {[llength $channels($net)] < 2} continue
+    if {[llength $channels($net)] < 2 || [dict exists $gap_risers $net]} continue
     set xs [lmap {name port} $ports { expr {$bx($name) + [lindex $blk($name,$port) 0]} }]
     set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     lappend risers([expr {$mean < $row_w / 2.0 ? "left" : "right"}]) $net
 }
+foreach side {left right} {
+    foreach net $risers($side) { need {$net in $riser_order} "no place for $net in the riser order" }
+    set risers($side) [slots $riser_order $risers($side)]
+}
+
+# slots a list takes: a bar is two empty ones
+proc span {list} {
+    return [expr {[llength $list] + [llength [lsearch -all $list |]]}]
+}
 
 # coordinates: the left channel holds the VSS riser and the left risers, the right one the right
 # risers and the VDD riser; a channel is one pitch wider than its tracks on each side
-set x_left [expr {$rail + ([llength $risers(left)] + 1) * $pitch}]
+set x_left [expr {$rail + ([span $risers(left)] + 1) * $pitch}]
 foreach name [concat $bottom $top] {
     set bx($name) [expr {$bx($name) + $x_left}]
 }
 set x_right [expr {$x_left + $row_w}]
-set width [expr {$x_right + ([llength $risers(right)] + 1) * $pitch + $rail}]
-set y_bottom [expr {([llength $tracks(B)] + 1) * $pitch}]
+set width [expr {$x_right + ([span $risers(right)] + 1) * $pitch + $rail}]
+set y_bottom [expr {([span $tracks(B)] + 1) * $pitch}]
 set y_mid [expr {$y_bottom + [row_height $bottom]}]
-set y_top [expr {$y_mid + ([llength $tracks(M)] + 1) * $pitch}]
+set y_top [expr {$y_mid + ([span $tracks(M)] + 1) * $pitch}]
 set y_cap [expr {$y_top + [row_height $top]}]
-set height [expr {$y_cap + ([llength $tracks(T)] ? ([llength $tracks(T)] + 1) * $pitch : 0)}]
+set height [expr {$y_cap + ([llength $tracks(T)] ? ([span $tracks(T)] + 1) * $pitch : 0)}]
 foreach name $bottom { set by($name) $y_bottom }
 foreach name $top { set by($name) $y_top }
 foreach ch {B M T} edge [list $y_bottom $y_mid $y_cap] dir {-1 1 1} {
     set k 0
     foreach net $tracks($ch) {
         incr k
-        set track($ch,$net) [expr {$edge + $dir * $k * $pitch}]
+        if {$net eq "|"} { incr k } else { set track($ch,$net) [expr {$edge + $dir * $k * $pitch}] }
     }
 }
-foreach s {left right} {
+dict for {net name} $gap_risers {
+    need {$name in $bottom && "T" ni $channels($net)} "$net's riser left of $name would cross a row"
+    set riser($net) [expr {$bx($name) - $gap_wide / 2.0}]
+}
+foreach side {left right} edge [list $x_left $x_right] dir {-1 1} {
     set k 0
-    foreach net $risers($s) {
+    foreach net $risers($side) {
         incr k
-        set riser($net) [expr {$s eq "left" ? $rail + $k * $pitch : $x_right + $k * $pitch}]
+        if {$net eq "|"} { incr k } else { set riser($net) [expr {$edge + $dir * $k * $pitch}] }
     }
 }
 

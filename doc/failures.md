@@ -592,3 +592,12 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
   bench, which instantiated gl_rx, simulated the flat macro, and its rows about gl_tia and
   gl_postamp were not measured ("bench core_ac holds only gl_rx"). It now instantiates gl_rx's
   blocks and gl_wires by name, one for one, and a test holds it in step with cells/gl_rx.spice.
+- **The wiring lengthened the wake at ff.** With the first track order the extracted wiring put
+  37 fF on NB (20 fF estimated) and 9 fF between PD and NB, 0.6 um apart; the wake at ff rose
+  from 387.4 to 395.4 ns nominal and its worst of 30 samples from 394.2 to 402.0 ns, over the
+  400 ns row (wake bench at ff, `--samples 30`, the same drawn blocks with the estimated wire
+  loads against gl_wires). Extra capacitance on one net at a time (scratch copies of gl_rx.spice,
+  ff, nominal) showed NB (+17 fF: +2.6 ns) and VLS (+42 fF: +0.9 ns) to matter, PB, PDB, PD,
+  PG, TOUT and RT not. The bias lines now keep two empty tracks from PD, PDB and VLS, and NB
+  rises in a 3 um gap left of gl_tia instead of at the macro's side (27.6 fF): 390.5 ns nominal,
+  397.3 ns at worst of 30 samples.
