@@ -5,6 +5,9 @@
 # FLOORPLAN
 # Bottom row along the signal path, so that gl_dcr's light source stands beside gl_tia's level-shift
 # source on IIN and TOUT and VPOST are short straps over the row; the bias and the replica above.
+# Both rows keep their blocks upright, VSS below and VDD above: a mirrored top row would face
+# the replica's NB, VLSO and RT to the macro's top instead of its PD, PDB, PB, PG and VLS, and
+# share no rail with the row below it either way.
 set bottom {gl_dcr gl_tia gl_postamp gl_buffer}
 set top {gl_bias gl_replica}
 set gap 1.5                  ;# between blocks in a row: their n-wells keep 0.3 inside an edge, 1.27 apart
@@ -12,7 +15,7 @@ set pitch 1.0                ;# m3 and m4 straps 0.4 wide, 0.6 apart
 set rail 2.0                 ;# the VSS and VDD risers at the macro's sides
 
 source [file join [file dirname [info script]] lib.tcl]
-units microns
+units microns                ;# boxes read back in um; no generator is called here
 
 # BLOCKS
 # Each block is read from the GDS that its own script wrote, and its generator subcells are renamed
