@@ -137,7 +137,7 @@ XRNB4 NBF3 NBF4 VSS sky130_fd_pr__res_high_po w=0.69 l=11.46
 XRNB5 NBF4 NB VSS sky130_fd_pr__res_high_po w=0.69 l=11.46
 * The capacitors are two fingers of 8 um, not four of 4: half the poly ends, whose fringe loads
 * the line (C_NB's four fingers alone put 12 fF more on NB)
-XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; about 0.6 pF
+XCNB VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=3.8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; about 0.46 pF: the drawn blocks and wiring put about 0.12 pF more on NB, which 5 um of length had cost the ff wake 24 ns
 XRPB1 PBC PBF1 VSS sky130_fd_pr__res_high_po w=0.69 l=6.87 ; 7.52 kOhm in two, PB load about 1 pF
 XRPB2 PBF1 PB VSS sky130_fd_pr__res_high_po w=0.69 l=6.87
 XCPB VDD PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; about 0.5 pF

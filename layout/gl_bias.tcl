@@ -27,7 +27,8 @@ set rc2 {0.69 8.38 4}        ;# XRCORE5..8
 set rnb {0.69 11.46 5}       ;# XRNB1..5 in series, NBC on a top pad, NB on a bottom pad
 set rpb {0.69 6.87 2}        ;# XRPB1..2 in series, both ends on top pads
 set cap_w 8                  ;# XCNB, XCPB w=16 nf=2
-set cap_l 5
+set cap_l 5                  ;# XCPB
+set cnb_l 3.8                ;# XCNB: its own length, see the schematic
 set small {
     sup  pfet_01v8 0.42 8    sdet nfet_01v8 1 0.5     sinj nfet_01v8 0.42 0.5
     sclr nfet_01v8 0.42 0.15 pbst nfet_01v8 0.42 2
@@ -130,7 +131,7 @@ foreach r {r1 r2 rp rn} w [list $rc1_w $rc2_w $rpb_w $rnb_w] l [list $rc1_l $rc2
     set x [ring_x $r right]
 }
 set x_cap [expr {[ring_x rn right] + $apart + [mos_edge $cap_l 2]}]
-mos cn nfet_01v8 $x_cap [expr {$y_base + $cap_w / 2.0 + 0.785}] $cap_w $cap_l 2
+mos cn nfet_01v8 $x_cap [expr {$y_base + $cap_w / 2.0 + 0.785}] $cap_w $cnb_l 2
 mos cp pfet_01v8 $x_cap [expr {[ring_y cn top] + $sub + $cap_w / 2.0 + 0.83}] $cap_w $cap_l 2
 set width [on_grid [expr {[ring_x cp right] + 0.265 + 0.3}]]
 # NB's clamp over the NB resistor's last units, its drain column on the right dummy
@@ -406,7 +407,7 @@ foreach name {cn cp} {
     up li [ring_x $name left] $y_bus($name) m2
     gate $name 0 1 {top bottom}
 }
-set x_nb [expr {[finger cn 0] - 2.0}]
+set x_nb [expr {[finger cn 0] - $cnb_l / 2.0 + 0.5}]   ;# on the gate bar's left end
 set y_nbl [pad_y rn bottom]
 up m1 [unit rn 1] $y_nbl m2
 wire m2 0.4 [unit rn 1] $y_nbl $x_nb $y_nbl

@@ -381,6 +381,19 @@ below were caught by the designer's check (`make layout`: Magic's DRC, then netg
   DRC and signoff's LVS; buffer_pole reads 1330 MHz at ff_cold with the fault, and without the
   start-up the wake has no value at tt and the power-up none at ss and ff_cold.
 
+- **The ff wake lost 24 ns to the drawn blocks.** With all six blocks drawn (the estimated
+  wire loads between blocks still in place), the wake at ff read 387.4 ns and 390.1 ns at VTUNE
+  0.6 V (`signoff sim signoff/gleam-link.toml wake --corner ff --samples 0`), against 362.8 and
+  364.5 ns with four of them as schematics; the 30 samples at ff and VTUNE 0.6 V had read 383.8
+  ns, so the row would have crossed 400. Cause: the extracted blocks put about 0.1 pF of wiring
+  and fringe on NB (3 fF in gl_tia, 7 in gl_postamp, 23 in gl_replica, 16 in gl_dcr, 14 in
+  gl_bias, 38 in gl_buffer; signoff extract), a seventh more load on NB's line filter, which
+  sets the bias's start and the replica's settling. Fix: C_NB (XCNB) 3.8 um long instead of 5,
+  so the line's whole load is near the schematic's again: wake 367.7 ns at ff and 370.7 ns at
+  VTUNE 0.6 V, and the noise at the ff, 1.62 V, 85 C crossing 118.5 nA (119.4 at VTUNE 1.2 V;
+  `signoff sim signoff/gleam-link.toml noise --corner ff --at vdd=1.62 --at temp=85`). At 3.5 um
+  the wake read 362.6 ns and the noise 119.9 nA at VTUNE 1.2 V, too close to 120. C_PB's length
+  moved the wake by less than 0.1 ns and stays.
 ## Measurement
 
 - **The noise band stopped short.** The noise bench swept `dec 100 10k 250meg`, whose last
