@@ -613,4 +613,5 @@ signoff/gleam-link.toml BENCH --corner C --samples 0` where a bench is named.
   ff, nominal) showed NB (+17 fF: +2.6 ns) and VLS (+42 fF: +0.9 ns) to matter, PB, PDB, PD,
   PG, TOUT and RT not. The bias lines now keep two empty tracks from PD, PDB and VLS, and NB
   rises in a 3 um gap left of gl_tia instead of at the macro's side (27.6 fF): 390.5 ns nominal,
-  397.3 ns at worst of 30 samples.
+  397.3 ns at worst of 30 samples. With C_NB shortened since, the wake at ff reads 370.7 ns
+  nominal and 388.9 ns at worst of 30 samples (385.7 with the estimated wire loads).
