@@ -24,9 +24,10 @@ XRIB2 rib GB VSS sky130_fd_pr__res_high_po w=0.35 l=18
 * TRANSCONDUCTOR
 * One pair and one mirror in both modes. PMOS, since TOUT sits at 0.31 V at ss; wide, so that
 * the pair stays near weak inversion and leaves its tail some room there. The TOUT side is three
-* times wider, so that the loop rests off until TOUT stands about 37 mV (7 uA) above RT: four
-* sigma of the main path's offset against the replica and of the pair's own, so that no dark
-* receiver turns the light source on. The second stage swings VDC up to VDD, which the pair's
+* times wider, so that the loop rests off until TOUT stands well above RT (designed for about
+* 37 mV, four sigma of the main path's offset against the replica and of the pair's own; drawn,
+* the light source returns 6.2 to 10.2 uA of 20 uA of light, block row dcr_source), so that no
+* dark receiver turns the light source on. The second stage swings VDC up to VDD, which the pair's
 * own output cannot reach, so the light source turns fully off in the dark.
 * 5/0.5 units, drawn interleaved (B B B A A B B B) between two dummies: XMA is two, XMB six
 XMAA VO GB PS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -64,10 +65,10 @@ XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 
 * LOOP CAPACITOR
 * Miller, from VDC back to VO, about 3 pF: the slow tail puts the loop's crossing, the signal
-* path's low corner, at 12 to 69 kHz on 20 to 50 uA of light (stb_dcr bench, five corners). PMOS
+* path's low corner, at 11 to 65 kHz on 20 to 50 uA of light (stb_dcr bench, five corners). PMOS
 * gates in a well of their own on VDC, so that they sit in inversion in the dark and in
 * accumulation when lit. The zero's 38 kOhm, against the second stage's 1/gm of about 20 kOhm,
-* gives the fast mode its margin (117 deg or more at 50 uA).
+* gives the fast mode its margin (109 deg or more at 50 uA, drawn).
 XRZA VO rz VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XRZB rz VOZ VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XCMA VDC VOZ VDC VDC sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -219,16 +219,18 @@ The latest result of each is kept in the project's review table, Review status.
        the pattern's mean uncancelled.
      - high
      - The plan's two-sided loop on VLSF was built and broke the dark wake with its offsets
-       (Design failures, Light); gl_dcr is one-sided with a 7 uA threshold, and the M2 row that
+       (Design failures, Light); gl_dcr is one-sided with a threshold designed for 7 uA, and the M2 row that
        the finding predicts to fail is open.
      - level bench (m2_level); light rows; link_mismatch
    * - DR30
      - A drawn parent is extracted flat, so a macro could not be broken at RFI or at the loops'
        gates.
      - medium
-     - The wiring between blocks is a leaf of its own (next step); gl_dcr's loop is broken at its
-       input, where it is active.
-     - stb bench (tia_pm, replica_pm); stb_dcr bench (dcr_pm, dcr_pm_fast)
+     - The wiring between blocks is a leaf of its own, gl_wires, so every row runs on extracted
+       leaves and extracted wiring; the macro is checked whole (DRC, LVS, LEF, its own Zt row);
+       gl_dcr's loop is broken at its input, where it is active.
+     - stb bench (tia_pm, replica_pm); stb_dcr bench (dcr_pm, dcr_pm_fast); the kind-analog run's
+       DRC, LVS and LEF of gl_rx, row rx_zt, fault macro_open_nb
    * - DR31
      - Sigma over 250 MHz at the dark point understates OUT's noise (0.76 against 0.41 mV at tt)
        and leaves out the 1 level's gain and shot noise.

@@ -4,8 +4,8 @@ BUILD is the folder that `signoff run` filled (default build/signoff). The table
 gleam-link/spec/values.csv, core/spec/values.csv and the model bench's printed figures in
 gleam-link/spec/model/CORNER/command.log. Rows with mismatch samples give the worst sample at each
 corner (the lowest for a lower limit, the highest for an upper one). Every figure names what it
-was computed on: the transistors (gl_tia and gl_postamp extracted from their layout, the other
-cells as schematics), the model fitted from them, the RTL in Icarus or the routed sequencer.
+was computed on: the transistors (every block extracted from its layout, with the wiring between
+them extracted from gl_wires), the model fitted from them, the RTL in Icarus or the routed sequencer.
 Fails on a missing file, row or corner.
 """
 
@@ -186,8 +186,14 @@ def main(argv):
     print()
     print("| drawn cell | area (um2) | its own row, extracted, at the five corners |")
     print("|---|---|---|")
-    for cell, area, row, label in (("gl_tia", "tia_area", "tia_zt", "Zt into the post-amplifier, dBOhm"),
-                                   ("gl_postamp", "postamp_area", "post_gain", "gain at 1 MHz")):
+    for cell, area, row, label in (
+            ("gl_tia", "tia_area", "tia_zt", "Zt into the post-amplifier, dBOhm"),
+            ("gl_postamp", "postamp_area", "post_gain", "gain at 1 MHz"),
+            ("gl_replica", "replica_area", "replica_m2", "M2's current in NB units"),
+            ("gl_dcr", "dcr_area", "dcr_source", "light-source current on 20 uA of light, uA"),
+            ("gl_bias", "bias_area", "bias_nb_unit", "NB unit current, uA"),
+            ("gl_buffer", "buffer_area", "buffer_gain", "gain at 1 MHz into 200 fF"),
+            ("gl_rx", "rx_area", "rx_zt", "Zt at 1 MHz of the extracted macro, dBOhm")):
         if area not in core or row not in core:
             fail(f"no {area} or {row} in the core values")
         spread = [v for c in core[row].values() for v in c]

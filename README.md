@@ -39,21 +39,22 @@ VLS, and the replica's own excess current slews it up.
 
 Light moves the main path off the replica's point, so gl_dcr compares TOUT with the replica's own
 TOUT (RT) and gives the light's current back to IIN through a light source of its own, driven by a
-two-stage transconductor with a Miller capacitor. It rests off in the dark: it acts only once TOUT
-stands about 37 mV (7 uA) above RT, four sigma of the offsets, so that no dark receiver's operating
-point, and none of the dark rows, depends on it. In its slow mode the loop's crossing, the signal
-path's low corner, lies at 12 to 69 kHz; PD or a bias that is still down sets a fast mode, which a
+two-stage transconductor with a Miller capacitor. It rests off in the dark: its 3:1 pair makes it
+act only once TOUT stands well above RT (about 10 to 14 uA of light; on 20 uA it returns 6.2 to
+10.2 uA), more than four sigma of the offsets, so that no dark receiver's operating point, and none
+of the dark rows, depends on it. In its slow mode the loop's crossing, the signal path's low
+corner, lies at 11 to 65 kHz; PD or a bias that is still down sets a fast mode, which a
 level detector on the loop's own error ends. The 7-sigma link count takes its noise from .noise runs
 at the pattern's two levels, since ngspice's devices are silent in transient.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of 7158cf7 (`make test` draws
-the core, then runs `signoff run signoff/gleam-link.toml` and `signoff run signoff/core.toml`);
-the tables are printed from that run's `build/signoff/` by `python3 doc/table.py`. "transistors"
-means gl_tia and gl_postamp as extracted from their drawn layout (capacitance only) and gl_bias,
-gl_replica, gl_dcr, gl_buffer and the top gl_rx as schematics with estimated wire loads between the
-blocks (values.csv names such a mixed netlist "schematic"); "model" means the Python model
+The figures come from one run of `.ci/run` on a clean clone of 01ba23b (`make test` draws
+every block and the macro, then runs `signoff run signoff/gleam-link.toml` and `signoff run
+signoff/core.toml`); the tables are printed from that run's `build/signoff/` by `python3
+doc/table.py`. "transistors" means all six blocks as extracted from their drawn layout
+(capacitance only) with the wiring between them extracted from the drawn leaf gl_wires, under
+the top gl_rx's schematic (values.csv names such a netlist "schematic"); "model" means the Python model
 fitted at that corner from block runs of the same netlists. Rows with 30 mismatch samples give
 the worst sample at each corner, the others the nominal run, and a row with several points (VTUNE
 ends, light levels) its worst point; "none" is a run that gave no figure (a wake that does not
@@ -63,33 +64,33 @@ specification's.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.67 | 72.72 | 72.53 | 70.34 | 70.77 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 619.14 | 512.21 | 589.19 | 520.03 | 606.5 |
-| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 658.43 |  |  |  |  |
-| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.163 | 0.183 | 0.178 | 0.138 | 0.174 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 93.38 | 76.77 | 92.21 | 105.06 | 93.25 |
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.69 | 73.53 | 72.49 | 70.06 | 70.65 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 613.23 | 495.74 | 577.15 | 511.21 | 602.45 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 649.87 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.207 | 0.246 | 0.223 | 0.172 | 0.226 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 93.07 | 76.54 | 91.93 | 104.59 | 92.96 |
 | Active power (mW) | <= 6.5 at tt | transistors | 6.16 |  |  |  |  |
-| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0559 |  |
-| Wake (ns), longest of 30 samples | <= 400 | transistors | 237.71 | 230.44 | 270.83 | 368.54 | 262.66 |
-| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.22 |  |  |  |
-| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.09 |  |  |  |  |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.056 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 248.08 | 237.9 | 282.99 | 388.95 | 266.19 |
+| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.21 |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.39 |  |  |  |  |
 | Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | transistors | 79.98 | 77.77 | 75.10 | 88.00 | 85.10 |
-| Replica loop phase margin (deg) | >= 45 | transistors | 80.98 | 78.60 | 80.88 | 96.56 | 84.86 |
-| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.12 | 0 | 3.76 | 7.79 | 2.45 |
-| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 233.55 | 223.1 | 265.85 | 363.62 | 231.31 |
+| TIA loop phase margin (deg) | >= 45 | transistors | 79.04 | 76.81 | 73.95 | 87.42 | 84.39 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 79.55 | 76.90 | 79.60 | 96.43 | 83.55 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 6.51 | 0 | 5.35 | 9.44 | 3.59 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 240.93 | 229.73 | 275.31 | 370 | 234.53 |
 | Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.88 | 84.36 | 95.61 | 84.13 | 78.77 |
 | Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.49 | 79.43 | 109.35 | 445.71 | 455.83 |
-| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.51 | 317.35 | 146.83 | 113.43 | 298.93 |
-| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 118.36 |  |
-| Model bandwidth against the transistors (%) | <= 15 | model | 0.586 | 0.803 | 1.68 | 13.89 | 6.88 |
-| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.93 | 97.61 | 97.90 | 97.44 | 97.72 |
-| Buffer output pole with its load (MHz) | >= 1500 | model | 3688 | 3321 | 3039 | 4094 | 4550 |
-| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 74.23 | 77.75 | 75.46 | 71.53 | 72.86 |
-| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 615.95 | 499.88 | 579.05 | 527.05 | 615.95 |
-| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.171 | 0.196 | 0.201 | 0.112 | 0.172 |
-| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 92.13 | 75.09 | 90.70 | 104.01 | 92.33 |
+| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.51 | 320.22 | 149.96 | 110.27 | 295.99 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 118.06 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 0.786 | 0.463 | 1.18 | 14.24 | 6.87 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.37 | 97.18 | 97.28 | 96.92 | 97.20 |
+| Buffer output pole with its load (MHz) | >= 1500 | model | 3501 | 3101 | 2867 | 3912 | 4365 |
+| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 74.24 | 77.77 | 75.48 | 71.53 | 72.86 |
+| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 608.85 | 493.89 | 571.01 | 521.71 | 610.44 |
+| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.217 | 0.255 | 0.249 | 0.133 | 0.22 |
+| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 91.81 | 74.84 | 90.41 | 103.53 | 92.03 |
 | M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.498 | 0.226 | 0.483 | 0.691 | 0.52 |
 | Bit errors on 0 and 20 uA of ambient light, worst | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors on 50 uA of ambient light | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
@@ -98,17 +99,17 @@ specification's.
 | Wake with 50 uA of ambient light (ns) | <= 400 | transistors | none | none | none | none | none |
 | Wake after 5 ns of PD with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
 | Start-up with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
-| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 89.12 | 89.79 | 88.99 | 87.96 | 89.38 |
-| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 129.66 | 139.72 | 125.86 | 117.45 | 130.56 |
+| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 88.13 | 89.27 | 87.96 | 86.40 | 88.61 |
+| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 117.4 | 126.38 | 114.69 | 108.95 | 118.11 |
 | M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.39 | 42.58 | 60.10 | 55.66 | 46.79 |
 | Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 246.03 | 47.43 | 72.80 | 417.41 | 423.56 |
-| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.33 | 282.9 | 116.95 | 92.10 | 272.71 |
-| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 119.25 |  |
-| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 240.53 | 234 | 270.26 | 364.62 | 246.41 |
-| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 383.84 |  |
-| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.347 | 0.376 | 0.339 | 0.369 | 0.32 |
-| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.64 | 1.69 | 1.58 | 1.01 | 1.58 |
-| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 406.44 | 327.5 | 345.75 | 319.72 | 447.17 |
+| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.33 | 285.77 | 120.06 | 88.96 | 269.77 |
+| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 118.96 |  |
+| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 248.89 | 242.98 | 281.42 | 372.8 | 251.86 |
+| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 380.65 |  |
+| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.357 | 0.388 | 0.352 | 0.378 | 0.329 |
+| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.56 | 1.60 | 1.50 | 0.943 | 1.50 |
+| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.6 | 316.09 | 334.6 | 304.29 | 431.85 |
 
 | row | limit | on | figure |
 |---|---|---|---|
@@ -122,36 +123,53 @@ The row "Input noise at ff, 1.62 V, 85 C" is a crossing that the specification's
 no corner holds: fast transistors with low passives at 1.62 V and 85 C. The rows not met (M2 at the
 1 level, the wake, rewake and start-up with 50 uA of ambient light, the margins at VTUNE 0.6 and
 1.2 V) are on the pending list with their attempts; the datasheet states the trim range that holds,
-0.67 to 1.13 V. Two other crossings were run once outside CI, with gl_dcr (Design failures,
-Crossings): at slow transistors with low passives, 1.62 V and -40 C the post-amplifier keeps
+0.67 to 1.13 V. Two other crossings were run once outside CI, with gl_dcr but before gl_replica,
+gl_dcr, gl_bias and gl_buffer were drawn (Design failures, Crossings): at slow transistors with low passives, 1.62 V and -40 C the post-amplifier keeps
 49.7 mV of saturation margin against the project's 50 mV, on the pending list; at slow
 transistors, high passives, 1.98 V and -40 C every figure holds at the nominal VTUNE. The
 datasheet adds the model's own figures at each corner (TIA f0 and Q, the gyrator's zero and
 shelf, the dark level and an offset estimate).
 
-### The drawn core
+### The drawn blocks and the macro
 
-![gl_tia (left) and gl_postamp (right), drawn by layout/gl_tia.tcl and layout/gl_postamp.tcl](layout/core.png)
+![gl_rx, the macro: gl_dcr, gl_tia, gl_postamp and gl_buffer along the bottom, gl_bias and gl_replica above, gl_wires over them](layout/gl_rx.png)
 
-`layout/gl_tia.tcl` and `layout/gl_postamp.tcl` place the kit's device generators (through the shared procedures of `layout/lib.tcl`): Rf as a unit array with a dummy unit at
-both ends and the pull-down beside it, the input device between dummy fingers, the level-shift
-source in its own well on LS, and in gl_postamp the divider and R_Y units in one array with M1,
-M2 and C_Y around Y. Every finger has its schematic unit's W and L. The two scripts came from one core script; the GDS
-they draw was compared once with the old script's, by a KLayout XOR of every layer and of the
-labels: no difference. From the core's run
-(`signoff run signoff/core.toml` in the same CI run, its report and values.csv):
+Every block is drawn by a short Magic script of its own from the kit's device generators
+(`layout/gl_tia.tcl`, `gl_postamp.tcl`, `gl_replica.tcl`, `gl_dcr.tcl`, `gl_bias.tcl`,
+`gl_buffer.tcl`, sharing the procedures of `layout/lib.tcl`), with the matching it needs: Rf as
+a unit array with dummies and the input device between dummy fingers (gl_tia); the divider and
+R_Y units in one array with M1, M2 and C_Y around Y (gl_postamp); the replica's units as the main
+path's, its resistor strings as unit arrays and its sense mirror in common centroid (gl_replica);
+the light loop's 3:1 pair interleaved between dummies and its light source beside IIN
+(gl_dcr); the beta multiplier's pair and the NB and PB mirrors in common centroid with dummies,
+the start-up apart (gl_bias); the follower's fingers interleaved with its tail's (gl_buffer).
+`layout/gl_rx.tcl` reads the six blocks' GDS (their generator cells renamed after the block),
+places them in two rows, and sources `layout/gl_wires.tcl`, which draws the wiring between them
+as a leaf of its own (m3 stubs onto the blocks' ports, m4 tracks, rails), so that every row runs
+on extracted leaves and extracted wiring; it adds the macro's pins and writes its LEF abstract
+(`build/layout/gl_rx.lef`). The split of the first core script into gl_tia.tcl and gl_postamp.tcl
+left their GDS unchanged (a KLayout XOR of every layer and of the labels against the old
+script's). From the kind-analog run (`signoff run signoff/core.toml` in the CI run of 01ba23b):
 
-| figure | gl_tia | gl_postamp |
-|---|---|---|
-| size (um) | 34.55 x 34.97 | 33.01 x 35.66 |
-| area (um2) | 1208 | 1177 |
-| DRC (kit's KLayout deck, Magic's full rules) | no violation | no violation |
-| LVS (netgen) | 60 devices, 10 ports match | 48 devices, 9 ports match |
-| extracted wiring capacitance (fF) | 173.3 | 176.2 |
+| cell | size (um) | area (um2) | LVS (netgen) | extracted wiring (fF) | its own row, five corners |
+|---|---|---|---|---|---|
+| gl_tia | 34.55 x 34.97 | 1208 | 60 devices, 10 ports | 173.3 | Zt into the post-amplifier 71.46 to 74.50 dBOhm (>= 66) |
+| gl_postamp | 33.01 x 35.66 | 1177 | 48 devices, 9 ports | 176.2 | gain at 1 MHz 1.06 to 1.29 (>= 0.8) |
+| gl_replica | 74.73 x 90.33 | 6750 | 183 devices, 10 ports | 569.7 | M2's current 1.42 to 1.72 NB units (1.2 to 2.0) |
+| gl_dcr | 65.90 x 47.04 | 3100 | 73 devices, 12 ports | 445.4 | light source on 20 uA of light 6.23 to 10.19 uA (>= 5) |
+| gl_bias | 49.91 x 45.99 | 2296 | 112 devices, 6 ports | 301.6 | NB unit 12.63 to 30.60 uA (11 to 34) |
+| gl_buffer | 34.54 x 23.59 | 815 | 7 devices, 7 ports | 94.5 | gain at 1 MHz into 200 fF 0.842 to 0.867 (>= 0.8) |
+| gl_wires | 188.99 x 169.37 | (the macro's outline) | not run by the sign-off: no device (pending, 'tool:'); `layout/check.sh` stands in | 383.3 | none |
+| gl_rx | 188.99 x 169.37 | 32009 | 483 devices, 6 ports | 2079 (flat) | Zt at 1 MHz of the extracted macro 70.88 to 74.92 dBOhm (>= 66) |
 
-Its block rows, at the five corners: the TIA's transimpedance at 1 MHz into the post-amplifier,
-71.5 (ff_cold) to 74.5 dBOhm (ss_hot), at least 66; the post-amplifier's gain at 1 MHz, 1.07 (ff)
-to 1.29 (ss), at least 0.8. The layout fault (Rf's middle unit left unconnected) fails LVS.
+Every cell has no violation in the kit's KLayout deck and Magic's full rules; the LEF check
+passes (6 pins, no metal outside a PIN or OBS). The macro's pins: VSS (m2) on the left edge,
+y 10 to 72 um; VDD (m2) on the right edge, y 56 to 161 um; IIN (m3) at x 84.7 um and VTUNE (m3)
+at x 140.6 um on the bottom edge; OUT (m4) on the right edge at y 58.0 um; PD (m3) at x 27.6 um
+on the top edge. The blocks cover 48 % of the outline. The two layout faults, Rf's middle unit
+left unconnected in gl_tia and gl_buffer's NB strap left out of the macro, each fail LVS.
+
+![The six blocks as drawn, side by side](layout/core.png)
 
 ## Getting started
 
@@ -167,11 +185,15 @@ make test                              # pytest, the drawn core, both signoff ru
 
 `make ac`, `make noise`, `make wake`, `make rewake`, `make powerup`, `make stb`, `make level`,
 `make light`, `make psrr` and `make stb_dcr` run one bench
-at one corner (tt by default, at its own supply and temperature), drawing the core first if its
+at one corner (tt by default, at its own supply and temperature), drawing the blocks first if a
 GDS is missing or older than its script in `layout/`. The corners are tt, ss, ss_hot, ff and ff_cold.
-`make draw` draws the core, `make layout` adds Magic's DRC and a netgen LVS of each cell,
-`make extract` writes the sign-off's extracted netlists to `build/extracted/`, and `make plot`
-redraws `layout/core.png`. `.ci/run` sets up a Python venv from `requirements.txt` and runs
+`make draw` draws the six blocks, gl_wires and the macro into `build/layout/` (CELL.gds, and
+gl_rx.lef, the macro's LEF abstract; GDS, LEF and extraction files are built, never committed),
+`make layout` adds Magic's DRC and a netgen LVS of each cell, `make extract` writes the
+sign-off's extracted netlists to `build/extracted/`, and `make plot` redraws `layout/core.png`
+and `layout/gl_rx.png`. To read the macro into a flow: `build/layout/gl_rx.gds` (top cell gl_rx,
+the blocks and gl_wires as its subcells) and `build/layout/gl_rx.lef` (CLASS BLOCK, its six pins
+and obstructions). `.ci/run` sets up a Python venv from `requirements.txt` and runs
 `make test`.
 
 ## Pins
@@ -189,11 +211,11 @@ redraws `layout/core.png`. `.ci/run` sets up a Python venv from `requirements.tx
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: gl_tia, gl_postamp, gl_replica, gl_dcr, gl_buffer, gl_bias, and the top gl_rx |
+| `cells/` | one SPICE subcircuit a block: gl_tia, gl_postamp, gl_replica, gl_dcr, gl_buffer, gl_bias; gl_wires, the wiring between them (ports only); and the top gl_rx |
 | `benches/` | ngspice decks: ac, noise, wake, rewake, sim (also the light bench's deck), powerup, stb (also stb_dcr's), level, psrr, core_ac; `seq.sh`, the sequencer's command bench |
 | `rtl/` | `gl_seq.sv`, the sequencer; `tb_gl_seq.sv`, its self-checking bench and reset test |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `gl_seq.sdc`, `run.sh` (the command bench) and `sta.tcl` |
-| `layout/` | one Magic script a drawn block (`gl_tia.tcl`, `gl_postamp.tcl`), each sourcing the shared drawing procedures of `lib.tcl` and placing the kit's device generators; the designer's DRC and LVS (`check.sh`, `check.tcl`); the plot script and `core.png`, made by `make plot` |
+| `layout/` | one Magic script a drawn block (`gl_tia.tcl`, `gl_postamp.tcl`, `gl_replica.tcl`, `gl_dcr.tcl`, `gl_bias.tcl`, `gl_buffer.tcl`), each sourcing the shared drawing procedures of `lib.tcl` and placing the kit's device generators; the wiring leaf `gl_wires.tcl` and the macro `gl_rx.tcl` (pins, LEF); the designer's DRC and LVS (`check.sh`, `check.tcl`); the plot script and `core.png` and `gl_rx.png`, made by `make plot` |
 | `gleam/` | raw-file reader and the measurement code that the benches' post steps run (measure, stability; netlist picks the noise groups by net); `model.py`, the model's equations; `fit.py`, the model bench (block runs and the fit); `eye.py`, the model eye's plot |
 | `tests/` | pytest tests of the measurement code and the model, their test inputs, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -203,14 +225,17 @@ redraws `layout/core.png`. `.ci/run` sets up a Python venv from `requirements.tx
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
 ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
-and the sky130A kit under `$PDK_ROOT`. `make draw` builds the core's GDS first;
-then `signoff run signoff/gleam-link.toml` runs every bench at the five corners and with mismatch
-on the extracted gl_tia and gl_postamp, holds each figure to its limit, and plants the faults under
-`tests/faults/`, and `signoff run signoff/core.toml` checks the drawn core (DRC in the kit's
-KLayout deck and Magic's full rules, LVS, extraction), runs its two block rows, prints its area,
-and plants the layout fault. The last line of each run is its verdict, and only SIGNOFF PASS is
-signed off. In the CI run of 7158cf7 (`.ci/run` on a clean clone, 15 minutes) the core's
-run ends SIGNOFF PASS and gleam-link's SIGNOFF OPEN: every row that fails is on the pending list,
-with its figure and the attempts made (the light loop's M2 row and lit wakes, the VTUNE-end
-margins), and CI then prints that list, which also holds the project's own open items (the noise
-margin to 110 nA, the light loop's dark margin, the crossings run once outside CI).
+and the sky130A kit under `$PDK_ROOT`. `make draw` draws the six blocks, the wiring leaf and the
+macro with its LEF first; then `signoff run signoff/gleam-link.toml` runs every bench at the five
+corners and with mismatch on the extracted blocks and wiring, holds each figure to its limit, and
+plants the faults under `tests/faults/`, and `signoff run signoff/core.toml` checks every drawn
+cell and the macro (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the
+macro's LEF), runs each block's own row and the macro's, prints their areas, and plants the two
+layout faults. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. In
+the CI run of 01ba23b (`.ci/run` on a clean clone, 23 minutes; 14 before the blocks and wiring
+were drawn, the drawn leaves' DRC, LVS and extraction and the slower simulation of their
+extracted netlists making the difference) both runs end SIGNOFF OPEN: every item that fails is on
+the pending list, with its figure and the attempts made (the light loop's M2 row and lit wakes,
+the VTUNE-end margins) or, for gl_wires' LVS, with a 'tool:' reason and the check that stands in;
+CI then prints that list, which also holds the project's own open items (the noise margin to
+110 nA, the light loop's dark margin, the crossings run once outside CI).

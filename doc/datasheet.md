@@ -3,7 +3,7 @@
 gleam-link is a hard-macro optical receiver front end for a microcontroller's infrared link, on
 SKY130 (sky130A). A photodiode's current enters at IIN and a single-ended voltage leaves at OUT
 into a 200 fF next-stage load: at least 66 dBOhm and 250 MHz at every corner, about 72 dBOhm and
-658 MHz at typical. The signal path is a shunt-feedback NMOS TIA (Rf 5 kOhm in polysilicon), a
+650 MHz at typical. The signal path is a shunt-feedback NMOS TIA (Rf 5 kOhm in polysilicon), a
 source-degenerated PMOS post-amplifier whose load is a gyrator-C active inductor (its zero lifts
 the response where the TIA starts to roll off), and a low-threshold source follower. A
 beta-multiplier bias with a gated start-up feeds every block, and a replica loop (a quarter-size
@@ -38,8 +38,8 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 | pin | kind | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; one ground |
-| IIN | analog in | photodiode cathode; DC set inside, 0.76 (ff) to 0.87 V (ss) (the model bench's .op of the receiver at tt, ss and ff) |
-| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.35 to 0.44 V at the five corners (model bench, the dark level from the .op); falls with light |
+| IIN | analog in | photodiode cathode; DC set inside, 0.76 (ff) to 0.87 V (ss) (the model bench's .op of the receiver at tt, ss and ff, CI run of 01ba23b) |
+| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.355 to 0.444 V at the five corners (model bench, the dark level from the .op, CI run of 01ba23b); falls with light |
 | PD | digital in | high powers every branch down (0.056 uA at ff, 1.98 V, 85 C), low wakes |
 | VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V; trim range 0.67 to 1.13 V (below) |
 | gl_seq CLK | digital in | the bench clock; timed at 100 MHz (10 ns) through the flow |
@@ -56,47 +56,47 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 | temperature | -40 to 85 C |
 | process corners judged | tt (1.8 V, 27 C); ss (1.62 V, -40 C, resistors and capacitors high); ss_hot (1.62 V, 85 C, high); ff (1.98 V, 85 C, low); ff_cold (1.98 V, -40 C, low) |
 | photodiode (bench model) | current source with 0.5 pF, through 50 Ohm, 200 ps edges |
-| load at OUT | 200 fF next stage (and an estimated 15 fF of wire) |
+| load at OUT | 200 fF next stage (the macro's own wiring to its OUT pin is extracted, about 7 fF) |
 | VTUNE | 0.9 V nominal; 0.67 to 1.13 V trim range |
 | signal | 10 uA peak to peak PRBS7 at 400 Mb/s in the link benches, up to 100 uA pp |
 | ambient light | 0 to 50 uA DC photocurrent |
 
 ## Results
 
-From one run of `.ci/run` on a clean clone of 7158cf7 (`make test`: pytest, the drawn core,
-`signoff run signoff/gleam-link.toml`, SIGNOFF OPEN with only pending rows failing, and `signoff
-run signoff/core.toml`, SIGNOFF PASS),
+From one run of `.ci/run` on a clean clone of 01ba23b (`make test`: pytest, the drawn blocks
+and macro, `signoff run signoff/gleam-link.toml`, SIGNOFF OPEN with only pending rows failing, and
+`signoff run signoff/core.toml`, SIGNOFF OPEN with only gl_wires' LVS, a pending tool item, failing),
 the four tables below are the output of `python3 doc/table.py` on that run's `build/signoff/`.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.67 | 72.72 | 72.53 | 70.34 | 70.77 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 619.14 | 512.21 | 589.19 | 520.03 | 606.5 |
-| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 658.43 |  |  |  |  |
-| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.163 | 0.183 | 0.178 | 0.138 | 0.174 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 93.38 | 76.77 | 92.21 | 105.06 | 93.25 |
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.69 | 73.53 | 72.49 | 70.06 | 70.65 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 613.23 | 495.74 | 577.15 | 511.21 | 602.45 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 649.87 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.207 | 0.246 | 0.223 | 0.172 | 0.226 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 93.07 | 76.54 | 91.93 | 104.59 | 92.96 |
 | Active power (mW) | <= 6.5 at tt | transistors | 6.16 |  |  |  |  |
-| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0559 |  |
-| Wake (ns), longest of 30 samples | <= 400 | transistors | 237.71 | 230.44 | 270.83 | 368.54 | 262.66 |
-| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.22 |  |  |  |
-| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.09 |  |  |  |  |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.056 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 248.08 | 237.9 | 282.99 | 388.95 | 266.19 |
+| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.21 |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.39 |  |  |  |  |
 | Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | transistors | 79.98 | 77.77 | 75.10 | 88.00 | 85.10 |
-| Replica loop phase margin (deg) | >= 45 | transistors | 80.98 | 78.60 | 80.88 | 96.56 | 84.86 |
-| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.12 | 0 | 3.76 | 7.79 | 2.45 |
-| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 233.55 | 223.1 | 265.85 | 363.62 | 231.31 |
+| TIA loop phase margin (deg) | >= 45 | transistors | 79.04 | 76.81 | 73.95 | 87.42 | 84.39 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 79.55 | 76.90 | 79.60 | 96.43 | 83.55 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 6.51 | 0 | 5.35 | 9.44 | 3.59 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 240.93 | 229.73 | 275.31 | 370 | 234.53 |
 | Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.88 | 84.36 | 95.61 | 84.13 | 78.77 |
 | Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.49 | 79.43 | 109.35 | 445.71 | 455.83 |
-| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.51 | 317.35 | 146.83 | 113.43 | 298.93 |
-| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 118.36 |  |
-| Model bandwidth against the transistors (%) | <= 15 | model | 0.586 | 0.803 | 1.68 | 13.89 | 6.88 |
-| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.93 | 97.61 | 97.90 | 97.44 | 97.72 |
-| Buffer output pole with its load (MHz) | >= 1500 | model | 3688 | 3321 | 3039 | 4094 | 4550 |
-| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 74.23 | 77.75 | 75.46 | 71.53 | 72.86 |
-| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 615.95 | 499.88 | 579.05 | 527.05 | 615.95 |
-| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.171 | 0.196 | 0.201 | 0.112 | 0.172 |
-| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 92.13 | 75.09 | 90.70 | 104.01 | 92.33 |
+| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.51 | 320.22 | 149.96 | 110.27 | 295.99 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 118.06 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 0.786 | 0.463 | 1.18 | 14.24 | 6.87 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.37 | 97.18 | 97.28 | 96.92 | 97.20 |
+| Buffer output pole with its load (MHz) | >= 1500 | model | 3501 | 3101 | 2867 | 3912 | 4365 |
+| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 74.24 | 77.77 | 75.48 | 71.53 | 72.86 |
+| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 608.85 | 493.89 | 571.01 | 521.71 | 610.44 |
+| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.217 | 0.255 | 0.249 | 0.133 | 0.22 |
+| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 91.81 | 74.84 | 90.41 | 103.53 | 92.03 |
 | M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.498 | 0.226 | 0.483 | 0.691 | 0.52 |
 | Bit errors on 0 and 20 uA of ambient light, worst | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors on 50 uA of ambient light | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
@@ -105,17 +105,17 @@ the four tables below are the output of `python3 doc/table.py` on that run's `bu
 | Wake with 50 uA of ambient light (ns) | <= 400 | transistors | none | none | none | none | none |
 | Wake after 5 ns of PD with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
 | Start-up with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
-| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 89.12 | 89.79 | 88.99 | 87.96 | 89.38 |
-| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 129.66 | 139.72 | 125.86 | 117.45 | 130.56 |
+| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 88.13 | 89.27 | 87.96 | 86.40 | 88.61 |
+| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 117.4 | 126.38 | 114.69 | 108.95 | 118.11 |
 | M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.39 | 42.58 | 60.10 | 55.66 | 46.79 |
 | Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 246.03 | 47.43 | 72.80 | 417.41 | 423.56 |
-| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.33 | 282.9 | 116.95 | 92.10 | 272.71 |
-| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 119.25 |  |
-| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 240.53 | 234 | 270.26 | 364.62 | 246.41 |
-| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 383.84 |  |
-| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.347 | 0.376 | 0.339 | 0.369 | 0.32 |
-| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.64 | 1.69 | 1.58 | 1.01 | 1.58 |
-| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 406.44 | 327.5 | 345.75 | 319.72 | 447.17 |
+| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.33 | 285.77 | 120.06 | 88.96 | 269.77 |
+| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 118.96 |  |
+| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 248.89 | 242.98 | 281.42 | 372.8 | 251.86 |
+| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 380.65 |  |
+| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.357 | 0.388 | 0.352 | 0.378 | 0.329 |
+| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.56 | 1.60 | 1.50 | 0.943 | 1.50 |
+| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.6 | 316.09 | 334.6 | 304.29 | 431.85 |
 
 | row | limit | on | figure |
 |---|---|---|---|
@@ -127,24 +127,29 @@ the four tables below are the output of `python3 doc/table.py` on that run's `bu
 
 | model figure | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|
-| Model bandwidth (MHz) | 662.29 | 554.72 | 610.17 | 606.59 | 680.27 |
-| Transistors' bandwidth, same run (MHz) | 658.43 | 559.21 | 620.58 | 532.63 | 636.5 |
-| Model peaking (dB) | 0.0142 | 0.00335 | 0.483 | 0 | 0 |
-| Transistors' peaking, same run (dB) | 0.137 | 0.134 | 0.149 | 0.0953 | 0.146 |
-| Model input noise to 250 MHz (nA rms) | 95.18 | 79.19 | 92.03 | 105.7 | 96.62 |
-| Transistors' input noise, same run (nA rms) | 93.39 | 76.78 | 92.22 | 105.08 | 93.26 |
-| Model eye opening less 7 sigma of noise a side (%) | 72.19 | 78.39 | 73.05 | 68.49 | 72.61 |
-| TIA f0 (MHz) | 626.68 | 555.33 | 546.62 | 720.13 | 748.57 |
-| TIA Q | 0.675 | 0.701 | 0.751 | 0.551 | 0.596 |
-| Gyrator zero (MHz) | 374.72 | 302.92 | 310.41 | 474.47 | 473.77 |
+| Model bandwidth (MHz) | 654.98 | 549.59 | 603.36 | 603.67 | 675.43 |
+| Transistors' bandwidth, same run (MHz) | 649.87 | 552.15 | 610.54 | 528.42 | 632.02 |
+| Model peaking (dB) | 0.00242 | 0 | 0.492 | 0 | 0 |
+| Transistors' peaking, same run (dB) | 0.174 | 0.173 | 0.186 | 0.115 | 0.186 |
+| Model input noise to 250 MHz (nA rms) | 94.89 | 79.00 | 91.78 | 105.32 | 96.34 |
+| Transistors' input noise, same run (nA rms) | 93.08 | 76.55 | 91.94 | 104.61 | 92.98 |
+| Model eye opening less 7 sigma of noise a side (%) | 71.96 | 78.12 | 72.75 | 68.40 | 72.41 |
+| TIA f0 (MHz) | 610.42 | 541.77 | 533.5 | 700.38 | 727.5 |
+| TIA Q | 0.695 | 0.721 | 0.772 | 0.568 | 0.614 |
+| Gyrator zero (MHz) | 374.77 | 302.94 | 310.44 | 474.56 | 473.85 |
 | Gyrator shelf | 1.88 | 1.60 | 1.80 | 2.03 | 1.88 |
-| Dark OUT level (V) | 0.397 | 0.443 | 0.355 | 0.356 | 0.442 |
+| Dark OUT level (V) | 0.397 | 0.444 | 0.356 | 0.355 | 0.441 |
 | Offset estimate, M1 and follower thresholds (mV, 1 sigma) | 3.71 | 3.73 | 3.67 | 3.66 | 3.75 |
 
 | drawn cell | area (um2) | its own row, extracted, at the five corners |
 |---|---|---|
-| gl_tia | 1208 | Zt into the post-amplifier, dBOhm 71.45 to 74.48 |
-| gl_postamp | 1177 | gain at 1 MHz 1.07 to 1.29 |
+| gl_tia | 1208 | Zt into the post-amplifier, dBOhm 71.46 to 74.50 |
+| gl_postamp | 1177 | gain at 1 MHz 1.06 to 1.29 |
+| gl_replica | 6750 | M2's current in NB units 1.42 to 1.72 |
+| gl_dcr | 3100 | light-source current on 20 uA of light, uA 6.23 to 10.19 |
+| gl_bias | 2296 | NB unit current, uA 12.63 to 30.60 |
+| gl_buffer | 814.97 | gain at 1 MHz into 200 fF 0.842 to 0.867 |
+| gl_rx | 32009 | Zt at 1 MHz of the extracted macro, dBOhm 70.88 to 74.92 |
 
 The first table's rows are the specification's and the project's sign-off rows. "transistors"
 means gl_tia and gl_postamp extracted from their drawn layout (capacitance only) with gl_bias,
@@ -160,84 +165,99 @@ not met are on the pending list with their attempts (section Light, trim and sup
 
 ## Curves
 
-All from `make curves` (doc/curves.py), one run of each bench at tt (1.8 V, 27 C), except the
-model eye (`make eye CORNER=tt`) and the layout (`make plot`).
+All from `make curves` (doc/curves.py), one run of each bench at tt (1.8 V, 27 C), on every block
+and the wiring extracted, except the model eye (`make eye CORNER=tt`) and the layout (`make plot`).
 
 ![Transimpedance at VTUNE 0.6, 0.9 and 1.2 V](img/transimpedance.png)
 
 Transimpedance from the photodiode model's current to OUT at three VTUNE settings (`signoff sim
-signoff/gleam-link.toml ac --corner tt --samples 0 --at vtune_nom=V`): 73.8 dBOhm, 601 MHz and
-0.18 dB of peaking at 0.6 V; 72.8 dBOhm, 658 MHz, 0.14 dB at 0.9 V; 71.7 dBOhm, 713 MHz,
-0.11 dB at 1.2 V (0.6 and 1.2 V lie just outside the stated trim range). A higher VTUNE gives the gyrator more current: less low-frequency gain, more
+signoff/gleam-link.toml ac --corner tt --samples 0 --at vtune_nom=V`): 73.8 dBOhm, 596 MHz and
+0.22 dB of peaking at 0.6 V; 72.8 dBOhm, 650 MHz, 0.17 dB at 0.9 V; 71.7 dBOhm, 702 MHz,
+0.13 dB at 1.2 V (0.6 and 1.2 V lie just outside the stated trim range). A higher VTUNE gives the gyrator more current: less low-frequency gain, more
 bandwidth.
 
 ![Input-referred noise current density](img/noise.png)
 
 Input-referred noise current density (`signoff sim signoff/gleam-link.toml noise --corner tt
---samples 0`): 93.4 nA rms from 10 kHz to 250 MHz at tt.
+--samples 0`): 93.1 nA rms from 10 kHz to 250 MHz at tt.
 
 ![Wake from power-down](img/wake.png)
 
 Wake (`signoff sim signoff/gleam-link.toml wake --corner tt --samples 0`): PD falls at 200 ns;
-the bias starts in 81 ns and OUT enters its 2 % band 233 ns after PD falls at tt.
+the bias starts in 87 ns and OUT enters its 2 % band 241 ns after PD falls at tt.
 
 ![Transistor eye](img/eye.png)
 
 The whole receiver on PRBS7 at 400 Mb/s, 10 uA pp (`signoff sim signoff/gleam-link.toml sim
---corner tt --samples 0`): no bit error, an inner eye of 45.2 mV at the best phase, 29.3 mV
-after 14 sigma of OUT's noise (sigma 1.14 mV, an estimate from .noise at the pattern's two levels).
+--corner tt --samples 0`): no bit error, an inner eye of 43.6 mV at the best phase, 28.1 mV
+after 14 sigma of OUT's noise (sigma 1.10 mV, an estimate from .noise at the pattern's two levels).
 
 ![Model eye](img/model_eye.png)
 
 The same pattern through the model (`make eye CORNER=tt`, the model bench at tt): vertical
-opening 97.9 %, 72.2 % with seven sigma of the model's output noise (0.75 mV) taken off each edge.
+opening 97.4 %, 72.0 % with seven sigma of the model's output noise (0.73 mV) taken off each edge.
 
-![The drawn core](../layout/core.png)
+![The macro](../layout/gl_rx.png)
 
-gl_tia (left) and gl_postamp (right), drawn by `layout/gl_tia.tcl` and `layout/gl_postamp.tcl` from the kit's device generators
-(`make plot`): 1208 and 1177 um2.
+gl_rx, the macro, 188.99 x 169.37 um (32009 um2), drawn by `layout/gl_rx.tcl` from the six
+blocks' own scripts and the wiring leaf `layout/gl_wires.tcl` (`make plot`): gl_dcr, gl_tia,
+gl_postamp and gl_buffer along the bottom, gl_bias and gl_replica above. Block areas (um2):
+gl_tia 1208, gl_postamp 1177, gl_replica 6750, gl_dcr 3100, gl_bias 2296, gl_buffer 815.
+
+| macro pin | edge | layer | place (um, from the lower-left corner) |
+|---|---|---|---|
+| VSS | left | met2 | y 10.0 to 71.8 |
+| VDD | right | met2 | y 56.2 to 161.4 |
+| IIN | bottom | met3 | x 84.5 to 84.9 |
+| VTUNE | bottom | met3 | x 140.4 to 140.8 |
+| OUT | right | met4 | y 57.8 to 58.2 |
+| PD | top | met3 | x 27.4 to 27.8 |
+
+`make draw` (or `make layout`, which adds Magic's DRC and netgen) writes `build/layout/gl_rx.gds`
+(top cell gl_rx, the blocks and gl_wires its subcells) and `build/layout/gl_rx.lef` (CLASS BLOCK,
+the six pins, everything else an obstruction on each layer up to met4); neither is committed.
 
 ## Light, trim and supply
 
-The figures in this section come from the CI run of f61b54c (`.ci/run` on a clean clone), its
-values.csv and its bench logs. The runs of 7158cf7, from which the Results tables come, and of
-8e73c9b gave the same values.csv; their bench logs were not compared.
+The figures in this section come from the CI run of 01ba23b (`.ci/run` on a clean clone, every
+block and the wiring extracted), its values.csv and its bench logs.
 
-**Ambient light.** gl_dcr gives the light's DC current back to IIN, so that TOUT stays within
-about 37 mV (7 uA) of the replica's RT. It rests off below that, in the dark and at the
-pattern's own mean, so the dark rows do not depend on it. On 0, 20 and 50 uA of ambient light the
-link (PRBS7, 400 Mb/s, 10 uA pp) counts no error at any corner, with eye margins (the eye less 14
-sigma) of 20.1 (ff) to 61.2 mV (ss); on 50 uA it counts none in 30 mismatch samples at tt; at
-100 uA pp it counts none, with margins of 341 mV or more. Before gl_dcr, OUT reached VSS at 25 uA
+**Ambient light.** gl_dcr gives the light's DC current back to IIN above a dead zone: on 20 uA of
+light it returns 6.2 (ff) to 10.2 uA (ss_hot) (the block row dcr_source), so it rests off below
+about 10 to 14 uA, in the dark and at the pattern's own mean, and the dark rows do not depend on
+it. On 0, 20 and 50 uA of ambient light the link (PRBS7, 400 Mb/s, 10 uA pp) counts no error at
+any corner, with eye margins (the eye less 14 sigma) of 19.4 (ff) to 60.2 mV (ss); on 50 uA it
+counts none in 30 mismatch samples at tt; at 100 uA pp it counts none, with margins of 325 mV or
+more. Before gl_dcr, OUT reached VSS at 25 uA
 (ss) to 50 uA (ff) of ambient light.
 
 | figure | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|
-| light loop crossing, slow mode, 20 / 50 uA (kHz) | 24 / 36 | 12 / 22 | 17 / 23 | 25 / 69 | 24 / 41 |
-| light loop phase margin, slow mode, 50 uA (deg) | 89.1 | 89.8 | 89.0 | 88.0 | 89.4 |
-| light loop crossing and margin, fast mode, 50 uA (MHz, deg) | 11.1, 130 | 9.2, 140 | 7.9, 126 | 12.2, 117 | 22.3, 131 |
-| Zt at 1 MHz on 5 uA, the pattern's mean (dBOhm) | 74.23 | 77.75 | 75.46 | 71.53 | 72.86 |
-| bandwidth on 5 uA (MHz) | 616 | 500 | 579 | 527 | 616 |
-| input noise to 250 MHz on 5 uA (nA rms) | 92.1 | 75.1 | 90.7 | 104.0 | 92.3 |
+| light loop crossing, slow mode, 20 / 50 uA (kHz) | 22 / 35 | 11 / 21 | 16 / 22 | 21 / 65 | 20 / 40 |
+| light loop phase margin, slow mode, 50 uA (deg) | 88.1 | 89.3 | 88.0 | 86.4 | 88.6 |
+| light loop crossing and margin, fast mode, 50 uA (MHz, deg) | 10.7, 117 | 9.1, 126 | 7.8, 115 | 11.0, 109 | 18.1, 118 |
+| Zt at 1 MHz on 5 uA, the pattern's mean (dBOhm) | 74.24 | 77.77 | 75.48 | 71.53 | 72.86 |
+| bandwidth on 5 uA (MHz) | 609 | 494 | 571 | 522 | 610 |
+| input noise to 250 MHz on 5 uA (nA rms) | 91.8 | 74.8 | 90.4 | 103.5 | 92.0 |
 | M2's current at the 1 level over its dark current | 0.498 | 0.226 | 0.483 | 0.691 | 0.520 |
 
 The slow mode's crossing is the signal path's low corner, under 100 kHz at every corner, so Zt at
 1 MHz and the PRBS7 pattern are untouched. Not met: M2 keeps less than half of its dark current
 at the pattern's 1 level at ss, ss_hot and tt (the project's 0.5), since gl_dcr leaves the
 pattern's 5 uA mean on the path; and a wake, a 5 ns rewake or a power-up with 50 uA of ambient
-light present does not settle within the benches' runs (1.5 us, 2.5 us, 2 us after the ramp;
-the power-up settles at ss alone, 128 ns after the ramp, from the powerup bench's log),
+light present does not settle within the benches' runs (1.5 us, 2.5 us, 2 us after the ramp)
+at any corner,
 because the fast mode slews the light source's gate too slowly. Both are on the pending list with
 their attempts (Design failures, Light and Signal level). How long a wake in ambient light takes was not measured
 beyond those runs, so COUNT below holds for a dark wake only.
 
 **Trim range.** The datasheet's VTUNE range is 0.67 to 1.13 V, what the saturation margins hold
 at every corner (M1 50.9 mV at ss and 0.67 V; the post-amplifier 50.4 mV at ss and 1.13 V; the
-buffer tail 96.8 mV or more). At 0.6 V M1's margin falls to 42.6 mV (ss) and 46.8 mV (ff_cold),
+buffer tail 93.6 mV or more). At 0.6 V M1's margin falls to 42.6 mV (ss) and 46.8 mV (ff_cold),
 and at 1.2 V the post-amplifier's to 47.4 mV (ss). The noise at fast transistors, low passives,
-1.62 V and 85 C is 117.5 nA at 0.6 V and 119.2 nA at 1.2 V. The wake at the range's ends, 0.6 and
-1.2 V, is 365 ns at the longest (ff, 0.6 V), and 383.8 ns at the longest of 30 mismatch samples
-there.
+1.62 V and 85 C is 117.2 nA at 0.6 V and 119.0 nA at 1.2 V. The wake at 0.6 and 1.2 V is
+372.8 ns at the longest (ff, 0.6 V), and 380.7 ns at the longest of 30 mismatch samples there;
+at 0.67 V it is 380.0 ns at ff (a nominal run; no mismatch samples were run at 0.67 V).
 
 **Decision margin.** A bit is counted wrong when its sample lies within 7 sigma of the slicing
 level, sigma being OUT's rms noise from .noise runs at the pattern's 0 and 1 levels (the larger),
@@ -249,9 +269,9 @@ bound):
 
 | figure | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|
-| OUT/VDD at 1 MHz | 0.347 | 0.376 | 0.339 | 0.369 | 0.320 |
-| OUT/VDD at 100 MHz | 1.64 | 1.69 | 1.58 | 1.01 | 1.58 |
-| input-referred at 100 MHz (nA per mV) | 406 | 327 | 346 | 320 | 447 |
+| OUT/VDD at 1 MHz | 0.357 | 0.388 | 0.352 | 0.378 | 0.329 |
+| OUT/VDD at 100 MHz | 1.56 | 1.60 | 1.50 | 0.943 | 1.50 |
+| input-referred at 100 MHz (nA per mV) | 394 | 316 | 335 | 304 | 432 |
 
 ## Setting COUNT
 
@@ -261,11 +281,11 @@ as soon as PD or POR rises. For OUT to be valid when READY rises:
 
     COUNT >= ceil(t_wake / T_CLK) - 2
 
-With the longest wake measured, 383.8 ns (the wake at ff and VTUNE 0.6 V, worst of 30 mismatch
-samples, in the CI run above; the dark wake row's worst of 150 is 368.5 ns), and with the
+With the longest wake measured, 388.9 ns (the dark wake row's worst of 150 runs, ff, in the CI
+run above; at ff and VTUNE 0.6 V the worst of 30 mismatch samples is 380.7 ns), and with the
 specification's bound of 400 ns for margin:
 
-| CLK | T_CLK | COUNT from 383.8 ns | COUNT from 400 ns |
+| CLK | T_CLK | COUNT from 388.9 ns | COUNT from 400 ns |
 |---|---|---|---|
 | 100 MHz | 10 ns | 37 | 38 |
 | 50 MHz | 20 ns | 18 | 18 |
@@ -275,13 +295,13 @@ specification's bound of 400 ns for margin:
 
 The sequencer's bench (`make seq`) runs with 100 MHz and COUNT 34 around a wake model of
 354.6 ns, the longest wake before the trim range was judged, and fails with COUNT 33 (a check run
-once outside CI); it has not been rerun around 383.8 ns. The counter saturates at 255,
+once outside CI); it has not been rerun around 388.9 ns. The counter saturates at 255,
 so COUNT up to 255 (2.57 us at 100 MHz) holds READY high for as long as PD stays low.
 
 ## Power-up
 
 With PD held low through a supply ramp of 0 to VDD in 10 us, OUT is within 2 % of its dark level
-at most 7.8 ns after the ramp ends (startup row, CI run of 7158cf7). gl_seq's READY needs POR (or PD) high while
+at most 9.4 ns after the ramp ends (startup row, ff, CI run of 01ba23b). gl_seq's READY needs POR (or PD) high while
 the supply comes up; it then rises COUNT + 3 edges after both are low.
 
 ## Not covered
@@ -294,11 +314,18 @@ the supply comes up; it then rises COUNT + 3 edges after both are low.
   0.32 dB at ss_hot.
 - VTUNE's pin current reads 0 nA: the kit's models carry no gate leakage.
 - The plan's noise margin, 110 nA at every corner, the crossing and both VTUNE ends, is not met:
-  118.4 nA at fast transistors, low passives, 1.62 V and 85 C, and 105.1 nA at ff (three attempts
+  118.1 nA at fast transistors, low passives, 1.62 V and 85 C, and 104.6 nA at ff (three attempts
   in Design failures, Light); the rows hold the specification's 120 nA.
 - At slow transistors, low passives, 1.62 V and -40 C (a crossing run once outside CI, with
   gl_dcr; Design failures, Crossings) the post-amplifier keeps 49.7 mV of saturation margin
   against the project's 50 mV (the device is still saturated; three attempts recorded in Design
   failures, Crossings); every other crossing figure holds.
-- gl_dcr, gl_replica, gl_bias and gl_buffer are schematics with estimated wire loads; they are
-  not drawn yet.
+- The sign-off does not run LVS on gl_wires, a leaf that holds no device ("the schematic holds
+  no device"; on the pending list with a 'tool:' reason); `layout/check.sh` (Magic's extraction
+  and netgen: its pins match, and every extracted node is exactly one port) stands in, and the
+  macro's own LVS covers the wiring whole.
+- The extraction is capacitance only; the rows on extracted leaves see gl_wires' capacitance to
+  the substrate but not its coupling to the blocks under it (about 2 fF more on TOUT in the flat
+  macro's extraction, which only the macro's own row sees).
+- The crossings run once outside CI (Design failures, Crossings) were run before gl_replica,
+  gl_dcr, gl_bias and gl_buffer were drawn.
