@@ -488,6 +488,5 @@ pin PDB 4 m3 $x_pdb [expr {$height - 0.35}]
 pin NB 5 m3 $x_nb 0.35
 pin PB 6 m3 [column clpb2 0] [expr {$height - 0.35}]
 
-gds write $out/gl_bias.gds
-puts "gl_bias: [format %.2f $width] x [format %.2f $height] um"
+write_block gl_bias
 quit -noprompt

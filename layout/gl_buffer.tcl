@@ -220,6 +220,5 @@ pin PD 5 m3 $x_pdg 0.35
 pin PDB 6 m3 [expr {$width - 1.0}] [expr {$height - 0.35}]    ;# no device: NB's clamp in gl_bias powers the tail down
 pin NB 7 m3 $x_nb [expr {$height - 0.35}]
 
-gds write $out/gl_buffer.gds
-puts "gl_buffer: [format %.2f $width] x [format %.2f $height] um"
+write_block gl_buffer
 quit -noprompt

@@ -56,12 +56,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # GL_DCR
 load gl_dcr -force
 box values 0 0 0 0
-set well 0.265               ;# n-well past a p device's ring
-set sub 0.785                ;# substrate ring to an n-well edge
-set apart 0.8                ;# substrate ring to substrate ring
-set abut 0.53                ;# p rings in one well
-set wells 1.8                ;# p rings in wells 1.27 apart
-set res_well 1.185           ;# res_high_po ring to an n-well
+ring_spacings
 
 # PLACEMENT
 # Left column: the VLSF filter's halves, VSS below and VDD above, XRVF beside them. Then the
@@ -591,6 +586,5 @@ pin VLSF 10 m3 $x_vlsf [expr {$height - 0.35}]
 pin IIN 11 m3 $x_iin 0.35
 pin VDC 12 m3 $x_vdc [expr {$height - 0.35}]
 
-gds write $out/gl_dcr.gds
-puts "gl_dcr: [format %.2f $width] x [format %.2f $height] um"
+write_block gl_dcr
 quit -noprompt

@@ -53,27 +53,9 @@ source [file join [file dirname [info script]] lib.tcl]
 # The p devices hang in one row under VDD (M2 in its own well on VPOST). Below: the sink under
 # the switch, the degeneration, M1 and the pull-downs under C_Y and M2, the diodes and the reference on
 # the right, the divider and R_Y array along VSS. m2 runs across, m3 up and down.
-proc p_ring {w} { return [expr {$w / 2.0 + 0.83}] }
-proc n_ring {w} { return [expr {$w / 2.0 + 0.785}] }
-proc r_ring {l} { return [expr {($l - 0.16) / 2.0 + 2.725}] }
-proc r_edge {w nx} { return [expr {($nx * ($w + 0.48) - 0.48) / 2.0 + 0.565}] }
-
-# a p device of the top row, its ring top on y_top, gap to the previous ring
-proc top {name w l nf gap} {
-    global x_next y_top
-    set edge [mos_edge $l $nf]
-    set x [on_grid [expr {$x_next + $gap + $edge}]]
-    mos $name pfet_01v8 $x [expr {$y_top - [p_ring $w]}] $w $l $nf
-    set x_next [expr {$x + $edge}]
-}
-
 load gl_postamp -force
 box values 0 0 0 0
-set well 0.265               ;# n-well past a p device's ring
-set sub 0.785                ;# substrate ring to an n-well edge
-set apart 0.8                ;# substrate ring to substrate ring
-set abut 0.53                ;# p rings in one well
-set wells 1.8                ;# p rings in wells 1.27 apart
+ring_spacings
 
 # ROWS
 set y_rd [on_grid [expr {1.3 + [r_ring $rd_l]}]]
@@ -308,6 +290,5 @@ pin NB 7 m3 $x_nb 0.35
 pin VTUNE 8 m3 [get mtune x] 0.35
 pin PG 9 m3 $x_pg [expr {$height - 0.35}]
 
-gds write $out/gl_postamp.gds
-puts "gl_postamp: [format %.2f $width] x [format %.2f $height] um"
+write_block gl_postamp
 quit -noprompt

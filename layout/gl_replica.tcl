@@ -65,12 +65,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # GL_REPLICA
 load gl_replica -force
 box values 0 0 0 0
-set well 0.265               ;# n-well past a p device's ring
-set sub 0.785                ;# substrate ring to an n-well edge
-set apart 0.8                ;# substrate ring to substrate ring
-set abut 0.53                ;# p rings in one well
-set wells 1.8                ;# p rings in wells 1.27 apart
-set res_well 1.185           ;# res_high_po ring to an n-well
+ring_spacings
 
 # PLACEMENT
 # Left column: the loop capacitor's VSS half along VSS, the sense mirror and VLSO's pull-down
@@ -523,6 +518,5 @@ pin VLSO 8 m3 $x_vlso 0.35
 pin VLS 9 m3 $x_vls [expr {$height - 0.35}]
 pin RT 10 m3 $x_rt 0.35
 
-gds write $out/gl_replica.gds
-puts "gl_replica: [format %.2f $width] x [format %.2f $height] um"
+write_block gl_replica
 quit -noprompt

@@ -256,6 +256,5 @@ pin PB 8 m3 $x_pb [expr {$height - 0.35}]
 pin NB 9 m3 $x_ls 0.35
 pin VLS 10 m3 $x_ls [expr {$height - 0.35}]
 
-gds write $out/gl_tia.gds
-puts "gl_tia: [format %.2f $width] x [format %.2f $height] um"
+write_block gl_tia
 quit -noprompt

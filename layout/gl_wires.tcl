@@ -145,5 +145,4 @@ foreach net {VDD VSS IIN OUT PD VTUNE PDB NB PB PG VLS VLSF RT TOUT VPOST} {
     port make [incr index]
 }
 
-gds write $out/gl_wires.gds
-puts "gl_wires: [format %.2f $width] x [format %.2f $height] um"
+write_block gl_wires

@@ -136,15 +136,7 @@ proc finger {name i} {
 # m2 bus on the top or bottom half of the diffusion through the listed columns, via1 on each
 proc bus {name columns side} {
     set y [expr {[get $name y] + [bus_dy [get $name w] $side]}]
-    set xs {}
-    foreach j $columns {
-        set x [column $name $j]
-        lappend xs $x
-        square via1 $x $y 0.26
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    set xs [lsort -real $xs]
-    wire m2 0.4 [expr {[lindex $xs 0] - 0.1}] $y [expr {[lindex $xs end] + 0.1}] $y
+    bus_at $name $columns $y
     return $y
 }
 
@@ -244,7 +236,7 @@ proc dummy {name k} {
     m1_to_li $x [ring_y $name bottom]
 }
 
-# ROWS AND COLUMNS (gl_replica, gl_dcr)
+# ROWS AND COLUMNS (gl_postamp, gl_replica, gl_dcr)
 # ring half-sizes of the generators' devices, and a resistor array's half-width
 proc p_ring {w} { return [expr {$w / 2.0 + 0.83}] }
 proc n_ring {w} { return [expr {$w / 2.0 + 0.785}] }
@@ -303,4 +295,24 @@ proc tie_vdd {x {y {}}} {
     up li $x $y_top m2
     if {$y eq ""} { set y $y_top }
     wire m2 0.4 $x $y $x $y_vdd
+}
+
+# the ring spacings that the row-built blocks (gl_postamp, gl_replica, gl_dcr) share, set in the
+# caller's scope
+proc ring_spacings {} {
+    uplevel 1 {
+        set well 0.265               ;# n-well past a p device's ring
+        set sub 0.785                ;# substrate ring to an n-well edge
+        set apart 0.8                ;# substrate ring to substrate ring
+        set abut 0.53                ;# p rings in one well
+        set wells 1.8                ;# p rings in wells 1.27 apart
+        set res_well 1.185           ;# res_high_po ring to an n-well
+    }
+}
+
+# the block's GDS into build/layout, and its size on the log
+proc write_block {name} {
+    global out width height
+    gds write $out/$name.gds
+    puts "$name: [format %.2f $width] x [format %.2f $height] um"
 }
