@@ -381,6 +381,15 @@ below were caught by the designer's check (`make layout`: Magic's DRC, then netg
   DRC and signoff's LVS; buffer_pole reads 1330 MHz at ff_cold with the fault, and without the
   start-up the wake has no value at tt and the power-up none at ss and ff_cold.
 
+- **Two blocks' shared procedures collided at the merge.** gl_replica's script added a
+  procedure named `array` to layout/lib.tcl, which shadowed Tcl's own `array` command; gl_bias's
+  script, drawn on another branch, uses `array set`, and once both were merged `make draw` stopped
+  at gl_bias ("wrong # args: should be array name x_left w l nx"). Both branches had also moved
+  gl_postamp's `col` into lib.tcl. The procedure is `res_row` now, lib.tcl holds one `col`, and
+  every block's GDS was compared with its branch's (KLayout XOR): no difference.
+- **C_NB's gate link missed its bar.** With C_NB shortened from 5 to 3.5 um, NB's via stayed 2 um
+  left of the first gate, past the shorter gate bar's end, and met1 spacing failed (16 errors in
+  Magic's DRC). The via now sits 0.5 um inside the bar's left end, whatever the length.
 - **The ff wake lost 24 ns to the drawn blocks.** With all six blocks drawn (the estimated
   wire loads between blocks still in place), the wake at ff read 387.4 ns and 390.1 ns at VTUNE
   0.6 V (`signoff sim signoff/gleam-link.toml wake --corner ff --samples 0`), against 362.8 and
