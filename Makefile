@@ -1,5 +1,7 @@
 CONFIG  := signoff/gleam-link.toml
 CORE_CONFIG := signoff/core.toml
+# the crossing of slow transistors with low passives at 1.62 V and 85 C, which no corner holds
+CROSSING_CONFIG := signoff/crossing.toml
 CORNERS := tt ss ss_hot ff ff_cold
 CORNER  ?= tt
 SAMPLES ?= 0
@@ -36,6 +38,7 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(CROSSING_CONFIG)
 	signoff run $(CORE_CONFIG)
 
 # DRAWN CORE

@@ -1,8 +1,8 @@
 """Print the datasheet's results tables from a sign-off run: `python3 doc/table.py [BUILD]`.
 
 BUILD is the folder that `signoff run` filled (default build/signoff). The tables come from
-gleam-link/spec/values.csv, core/spec/values.csv and the model bench's printed figures in
-gleam-link/spec/model/CORNER/command.log. Rows with mismatch samples give the worst sample at each
+gleam-link/spec/values.csv, core/spec/values.csv, crossing/spec/values.csv and the model bench's
+printed figures in gleam-link/spec/model/CORNER/command.log. Rows with mismatch samples give the worst sample at each
 corner (the lowest for a lower limit, the highest for an upper one). Every figure names what it
 was computed on: the transistors (every block extracted from its layout, with the wiring between
 them extracted from gl_wires), the model fitted from them, the RTL in Icarus or the routed sequencer.
@@ -80,6 +80,16 @@ LOGIC = [
     ("flow_hold", "Worst hold slack, slow and fast, 5 % derate (ns)", ">= 0", "routed, OpenSTA"),
 ]
 
+# the crossing's configuration: slow transistors, low passives, 1.62 V, 85 C, at three VTUNE points
+CROSSING = "ss_lowrc_hot"
+CROSSING_VTUNE = ["0.67", "0.9", "1.13"]
+CROSSING_ROWS = [
+    ("crossing_zt", "Transimpedance at 1 MHz (dBOhm)", ">= 66"),
+    ("crossing_bw", "-3 dB bandwidth (MHz)", ">= 250"),
+    ("crossing_peaking", "Peaking (dB)", "<= 1.5"),
+    ("crossing_noise", "Input noise to 250 MHz (nA rms)", "<= 120"),
+]
+
 MODEL_FIGURES = [
     ("model_bw_mhz", "Model bandwidth (MHz)"),
     ("transistor_bw_mhz", "Transistors' bandwidth, same run (MHz)"),
@@ -116,6 +126,17 @@ def read_values(path):
                 value = float("nan")
             values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return values
+
+
+def read_points(path):
+    """{row: {where: value}}, each point of a row as signoff names it."""
+    if not os.path.isfile(path):
+        fail(f"no {path}: run signoff first")
+    points = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            points.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    return points
 
 
 def number(value):
@@ -172,6 +193,19 @@ def main(argv):
         if row not in values or "tt" not in values[row]:
             fail(f"no row {row} in the gleam-link values")
         print(f"| {label} | {limit} | {source} | {number(values[row]['tt'][0])} |")
+
+    print()
+    crossing = read_points(os.path.join(build, "crossing", "spec", "values.csv"))
+    print("| slow transistors, low passives, 1.62 V, 85 C | limit | on | "
+          + " | ".join(f"VTUNE {v} V" for v in CROSSING_VTUNE) + " |")
+    print("|---|---|---|" + "---|" * len(CROSSING_VTUNE))
+    for row, label, limit in CROSSING_ROWS:
+        found = crossing.get(row, {})
+        wheres = [f"{CROSSING} vtune_nom={v}" for v in CROSSING_VTUNE]
+        missing = [w for w in wheres if w not in found]
+        if missing:
+            fail(f"no {row} at {', '.join(missing)} in the crossing values")
+        print(f"| {label} | {limit} | {TRANSISTORS} | " + " | ".join(number(found[w]) for w in wheres) + " |")
 
     print()
     figures = model_figures(os.path.join(build, "gleam-link", "spec", "model"))

@@ -118,7 +118,7 @@ def project_blocks():
 # THE CELLS
 
 def test_every_listed_cell_has_its_file():
-    library = tomllib.loads((ROOT / "signoff" / "gleam-link.toml").read_text())["library"]
+    library = tomllib.loads((ROOT / "signoff" / "receiver.toml").read_text())["library"]
     expected = {f"{cell}.spice" for cell in library["cells"]} | {"gl_rx.spice"}
     assert expected <= {path.name for path in cell_files()}
 
