@@ -15,10 +15,10 @@ XMPIC VPOST TOUT S VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.18 nf=1 ad=6.525 as=6.
 XMPID VPOST TOUT S VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.18 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
 * SINK AND DIVIDER
-XMSINKA VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight NB units, about 0.18 mA
-XMSINKB VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSINKC VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSINKD VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSINKA VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-width NB units, 38 uA in all (tt): a larger sink leaves the post-amplifier in triode at slow transistors, low passives, 1.62 V, 85 C
+XMSINKB VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINKC VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINKD VPOST NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * k = 3/5 from five equal units, Thevenin 1.0 kOhm, about 0.28 mA
 XRD1 VPOST DA VSS sky130_fd_pr__res_high_po w=1.41 l=2.4 ; 830 Ohm unit
 XRD2 DA G1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4

@@ -66,7 +66,7 @@ XRLS6 rls5 rls6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XRLS7 rls6 rls7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XRLS8 rls7 LSR VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XMLSW LSWR PD VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.25 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XMSK RI NB SKR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSK RI NB SKR VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRSK1 SKR rsk1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XRSK2 rsk1 rsk2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XRSK3 rsk2 rsk3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
@@ -93,7 +93,7 @@ XMSW SWR PD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=1 ad=4.35 as=4.35 pd=
 XRS1 SWR SR1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.15 ; Rs times four: the two units in series
 XRS2 SR1 SR VSS sky130_fd_pr__res_high_po w=5.73 l=4.15
 XMPI VPR RT SR VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.18 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XMSINK VPR NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSINK VPR NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRDA1 VPR rda1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4 ; divider times four, k of 3/5
 XRDA2 rda1 rda2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4
 XRDA3 rda2 rda3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.4

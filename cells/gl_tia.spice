@@ -58,23 +58,23 @@ XRPD4 rpd3 rpd4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XRPD5 rpd4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 
 * LEVEL SHIFT
-* The replica loop sets VLS so that the net current into IIN runs from about +100 uA (ss) to
-* -31 uA (ff), +40 uA at tt. Both halves are degenerated for noise, about 4kT/R each.
+* The replica loop sets VLS so that the net current into IIN runs from about +91 uA (ss) to
+* -56 uA (ff), +24 uA at tt. Both halves are degenerated for noise, about 4kT/R each.
 XMLSA IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 ; own well at LS: its |Vt| reaches 1.12 V at ss
 XMLSB IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMLSC IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMLSD IIN VLS LS LS sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XRLS1 LSW rls1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; 2 kOhm from two Rf units: 118 uA at ss with VLS at 0.13 V
+XRLS1 LSW rls1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; 2 kOhm from two Rf units: 124 uA at ss with VLS at 0.11 V
 XRLS2 rls1 LS VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 * VLS rests at VSS in power-down, so the source has a switch of its own
 XMLSWA LSW PD VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.25 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 ; 50 to 70 Ohm on, part of the degeneration
 XMLSWB LSW PD VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.25 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMLSWC LSW PD VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.25 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XMLSWD LSW PD VDD VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.25 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XMSKA IIN NB SK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NB less Vt tracks the process: 17 uA at ss, 25 uA at tt, 36 uA at ff
-XMSKB IIN NB SK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSKC IIN NB SK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSKD IIN NB SK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSKA IIN NB SK VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 33 uA at ss, 44 uA at tt, 59 uA at ff: lvt puts more of NB across RSK, so TOUT reaches the post-amplifier's level at ff without a noisier RSK
+XMSKB IIN NB SK VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSKC IIN NB SK VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMSKD IIN NB SK VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRSK1 SK rsk1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13 ; 5 kOhm from five Rf units
 XRSK2 rsk1 rsk2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 XRSK3 rsk2 rsk3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.13

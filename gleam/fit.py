@@ -110,7 +110,7 @@ ROLES = {
     "input": ("gl_tia", "iin", {"tout", "vss"}, "nfet"),
     "load": ("gl_tia", "pb", {"tout", "vdd"}, "pfet"),
     "source": ("gl_tia", "vls", {"iin", "ls"}, "pfet"),
-    "sink": ("gl_tia", "nb", {"iin", "sk"}, "nfet"),
+    "sink": ("gl_tia", "nb", {"iin", "sk"}, "nfet_01v8_lvt"),
     "post": ("gl_postamp", "tout", {"vpost", "s"}, "pfet"),
     "m1": ("gl_postamp", "g1", {"y", "vss"}, "nfet"),
     "m2": ("gl_postamp", "y", {"vpost", "d2"}, "pfet"),

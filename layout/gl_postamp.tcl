@@ -12,7 +12,7 @@ set rs_units 2
 set mpost_w 22.5             ;# post-amplifier XMPIA-D
 set mpost_l 0.18
 set mpost_nf 4
-set msink_w 4                ;# XMSINKA-D
+set msink_w 1                ;# XMSINKA-D
 set msink_l 0.5
 set msink_nf 4
 set rd_w 1.41                ;# divider and R_Y unit
@@ -61,7 +61,7 @@ ring_spacings
 set y_rd [on_grid [expr {1.3 + [r_ring $rd_l]}]]
 set y_rd_top [expr {$y_rd + [r_ring $rd_l]}]
 set y_sink [on_grid [expr {$y_rd_top + $apart + [n_ring $msink_w]}]]
-set y_rs [expr {$y_sink + ($rs_l - 0.16) / 2.0 + 1.08}]   ;# S pad level with the sink's middle, between its buses
+set y_rs [expr {$y_sink + [bus_dy $msink_w top] + 0.7 + ($rs_l - 0.16) / 2.0 + 1.08}]   ;# S pad over the sink's drain bus
 set y_top [on_grid [expr {$y_rd_top + $sub + $well + 2 * [p_ring $mpost_w]}]]
 set y_vdd [expr {$y_top + 1.065}]
 set height [expr {$y_vdd + 0.4}]
@@ -166,7 +166,7 @@ set x_g1 [expr {$x_m1 - 1.0}]      ;# M1's VSS column between G1 and Y
 set x_pdq [expr {[column mpdv 1] + 0.49}]
 gate mpi 0 [expr {$mpost_nf - 1}] {top bottom} $x_tout
 gate msw 0 [expr {$msw_nf - 1}]
-gate msink 0 [expr {$msink_nf - 1}] bottom
+gate msink 0 [expr {$msink_nf - 1}] bottom [expr {[column msink $msink_nf] + 0.65}]
 gate m1 0 [expr {$m1_nf - 1}] {top bottom} $x_g1
 gate mcy 0 [expr {$mcy_nf - 1}] {top bottom} $x_y
 gate m2 0 [expr {$m2_nf - 1}] {top bottom} $x_y
@@ -207,7 +207,7 @@ set y_pdl [expr {[ring_y rs top] + 0.23}]
 col $x_pd [list m1 [gate_y msw bottom] m1 [gate_y msw top] m2 $y_pdl] [expr {$height - 0.35}]
 wire m2 0.4 $x_pd $y_pdl $x_pdq $y_pdl
 col $x_pdq [list m2 $y_pdl m1 [gate_y mpdy bottom] m1 [gate_y mpdv bottom]]
-set x_nb [expr {[column msink $msink_nf] - 0.4}]
+set x_nb [expr {[column msink $msink_nf] + 0.65}]   ;# past the source bus, which the narrow sink brings near its gates
 set x_nbr [expr {[get mref x] - 0.15}]
 col $x_nb [list m1 [gate_y msink bottom] m2 $y_rd] 0.35
 wire m2 0.4 $x_nb $y_rd $x_nbr $y_rd

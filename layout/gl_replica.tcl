@@ -22,8 +22,9 @@ set mls_w 22.5               ;# level-shift source XMLS, in a well of its own at
 set mls_l 0.5
 set mlsw_w 22.5              ;# its switch XMLSW
 set mlsw_l 0.25
-set msk_w 4                  ;# sink XMSK and the post-amplifier's XMSINK
+set msk_w 6                  ;# level-shift sink XMSK, lvt
 set msk_l 0.5
+set msink_w 1                ;# the post-amplifier's sink XMSINK
 set msw_w 15                 ;# series switch XMSW
 set msw_l 0.25
 set rs_w 5.73                ;# RS1, RS2 in series
@@ -89,8 +90,8 @@ set x_r [expr {[ring_x ccn right] + $res_well + $well + 2.0}]
 set y_row 1.3
 set x_next [expr {$x_r - $apart}]
 row xin nfet_01v8 $in_w $in_l [expr {$in_nf + 2}] $apart
-row msk nfet_01v8 $msk_w $msk_l 1 $apart
-set y_row [expr {[ring_y xin top] + $apart}]
+row msk nfet_01v8_lvt $msk_w $msk_l 1 $apart
+set y_row [expr {max([ring_y xin top], [ring_y msk top]) + $apart}]
 res_row rsk $x_r $unit_w $rf_l [expr {$rf_units + 2}]
 set y_row [expr {$y_row + $apart}]
 res_row rpd $x_r $unit_w $rf_l [expr {$rf_units + 2}]
@@ -126,7 +127,7 @@ top ld $ld_w $ld_l $ld_nf $abut
 # the post-amplifier's sink, M1 and pull-downs under the short p devices
 set y_row [expr {[ring_y ry top] + $apart}]
 set x_next [expr {[ring_x mlsw right] + $well + $sub}]
-row msink nfet_01v8 $msk_w $msk_l 1 0
+row msink nfet_01v8 $msink_w $msk_l 1 0
 row m1 nfet_01v8 $m1_w $m1_l 1 $apart
 row mpdy nfet_01v8 $sw_w $sw_l 1 $apart
 # RT's and VPR's pull-downs right of the load
@@ -287,7 +288,8 @@ set x_nb [on_grid [expr {[ring_x msk right] + 0.6}]]
 wire m2 0.4 [column xin 2] $y_rtb $x_rt $y_rtb
 # XMSK: SKR on column 0 to RSK1, RI on column 1, NB on the gate
 set y_sks [bus msk 0 bottom]
-set y_skd [bus msk 1 top]
+set y_skd [get msk y]                         ;# RI at the sink's middle, clear of RT's bus
+bus_at msk 1 $y_skd
 col [get xin x] [list m1 [gate_y xin bottom] m1 [gate_y xin top] m2 $y_skd]
 gate msk 0 0 bottom $x_nb
 wire m2 0.4 [get xin x] $y_skd [column msk 1] $y_skd
@@ -390,7 +392,7 @@ up li [get mpi x] $y_top m2
 wire m2 0.4 [get mpi x] $y_top [get mpi x] $y_vdd
 # VPR: RDA1, XMPI, XMSINK, XMPDV and XM2's source and well
 set x_vpr [expr {[ring_x mtpd left] - 0.6}]
-set y_vpr [expr {[ring_y msink top] + 0.7}]
+set y_vpr [expr {max([ring_y msink top], [ring_y m1 top]) + 0.7}]
 up m1 $x_rt [pad_y rd top] m2
 wire m2 0.4 $x_vpr [pad_y rd top] $x_rt [pad_y rd top]
 wire m2 0.4 [column mpi 1] $y_mpid $x_vpr $y_mpid
@@ -453,6 +455,7 @@ gate msink 0 0 top
 up m1 [get mdn x] [gate_y mdn top] m2
 wire m2 0.4 [get mdn x] [gate_y mdn top] $x_nb [gate_y mdn top]
 up m1 [get mrdn x] $y_nbl m2
+wire m1 0.23 [get msink x] [gate_y msink top] [get msink x] $y_nbl   ;# the narrow sink's gate is lower
 up m1 [get msink x] $y_nbl m2
 wire m2 0.4 [get mrdn x] $y_nbl [get msink x] $y_nbl
 col $x_nb [list m1 [gate_y msk bottom] m2 [gate_y mdn top] m2 $y_nbl m1 [gate_y mrdp bottom]] 0.35

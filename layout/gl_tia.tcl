@@ -22,7 +22,7 @@ set mls_nf 4
 set mlsw_w 22.5              ;# its power-down switch XMLSWA..XMLSWD
 set mlsw_l 0.25
 set mlsw_nf 4
-set msk_w 4                  ;# sink XMSKA..XMSKD
+set msk_w 6                  ;# sink XMSKA..XMSKD, lvt
 set msk_l 0.5
 set msk_nf 4
 set mpd_w 1                  ;# XMPD
@@ -87,7 +87,7 @@ set y_vdd [on_grid [expr {max($y_p + $mp_w / 2.0, $y_t + $mls_w / 2.0) + 1.095 +
 set height [expr {$y_vdd + 0.4}]
 
 mos mls pfet_01v8 $x_ls $y_t $mls_w $mls_l $mls_nf {viasrc +30}
-mos msk nfet_01v8 $x_ls $y_k $msk_w $msk_l $msk_nf {viasrc -40}
+mos msk nfet_01v8_lvt $x_ls $y_k $msk_w $msk_l $msk_nf {viasrc -40}
 mos xin nfet_01v8 $x_i $y_a $mn_w $mn_l $nf_in {viadrn -30}
 res rl $x_rl $y_a $unit_w $rf_l $rl_nx
 res r1 $x_r1 $y_r1 $unit_w $rf_l $r1_nx

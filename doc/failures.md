@@ -180,6 +180,45 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   passives, 1.62 V, -40 C as 62.9 mV, from an earlier run that this revision does not reproduce;
   the rerun of the wake bench described above gives 104.3 mV, and the other crossing figures on
   the pending list were replaced by the reruns' figures (noise 76.4 nA, not 76.5, and the like).
+- **Zt and noise at slow transistors, low passives, 1.62 V, 85 C.** The crossing that no run had
+  taken (the crossing runs paired slow transistors with low passives only at -40 C, and every corner
+  pairs them with high passives): Zt at 1 MHz 68.5, 66.7 and 64.8 dBOhm and noise 123.2, 130.7 and
+  141.3 nA at VTUNE 0.67, 0.9 and 1.13 V (`signoff sim signoff/crossing.toml ac|noise --corner
+  ss_lowrc_hot --samples 0`, every block extracted). Cause: the post-amplifier's four input units
+  were in triode there, V_SD 0.21 V against a V_DSAT of 0.26 V at 192 uA a unit (margin -17 to -76
+  mV over the three VTUNE points, wake bench on a scratch configuration with that corner), so its
+  gain at 1 MHz fell to 0.67. Low resistors raise the NB-derived sink and M2 currents (as 1/R^2) and
+  the divider's (as 1/R), and the slow device at 85 C needs the most V_DSAT for them, while VPOST
+  stays near V_GS(M1)/k and the source sits 0.19 V under the supply. Every lever on that headroom (a
+  wider device, less current, less drop in the switch or Rs) raises TOUT by what it gains, and at ff
+  TOUT had 14 mV left before the level-shift source is fully off (VLS 1.24 V, 3.6 uA). In scratch
+  operating points of the schematic, the post-amplifier's units at 30 um, its sink halved or the
+  divider at twice its resistance each drove the replica loop to its rail at ff (source off, VLS 1.6
+  to 1.7 V; M1's margin there fell from 84.7 mV to 24 to 55 mV, and to -14 mV with two of them
+  together). Fix: the VPOST sink from eight NB units to four half-width units (38 uA at tt), which
+  takes 100 (ss) to 200 uA (ff) off the post-amplifier, and the level-shift sink as lvt 6/0.5 units
+  in gl_tia and gl_replica, which carries 59 uA at ff instead of 36 with the same RSK, so VLS at ff
+  stays at 1.24 V (scratch operating points). With it: Zt 70.1, 69.2 and 68.2 dBOhm and noise 108.7,
+  110.5 and 113.1 nA at the crossing; at the corners noise 72.3 to 97.7 nA, the ff wake 362.8 ns at
+  the longest of 30 samples (388.9 before), power 5.84 mW at tt (6.16), the post-amplifier's margin
+  at VTUNE 1.2 V 96.8 mV at ss (47.4), the noise at the ff, 1.62 V, 85 C crossing 111.1 nA (118.1),
+  and M2's light ratio at tt and ss_hot over 0.5 (`signoff run` of the three configurations on this
+  revision). The output offset's sigma over 30 samples rose from 8.4 to 11.5 mV (reported, no
+  bound); the cause was not traced. Not taken: the post-amplifier at 30 um with its sink at four NB
+  units and an 8/0.5 lvt level-shift sink met the crossing as well, but its higher gm took M2's
+  light ratio at ss from 0.231 to 0.195 (scratch); a regular-threshold sink raised by a shorter RSK
+  (3 or 4 units) cost 2 to 6.5 nA of noise at the ff crossing (scratch).
+- **The other crossings with every block drawn.** Rerun once with this revision: slow transistors,
+  low passives, 1.62 V, -40 C (a scratch configuration with that corner, wake, ac and noise): the
+  post-amplifier's margin 115.3 mV (49.7 before gl_replica, gl_dcr, gl_bias and gl_buffer were drawn
+  and the sink was cut; 150.7 and 88.2 mV at VTUNE 0.67 and 1.13 V), M1's 110.7 mV, the tail's 261.6
+  mV, wake 167.0 ns, Zt 74.4 dBOhm, bandwidth 652 MHz, peaking 0.04 dB, noise 80.9 nA. Slow
+  transistors, high passives, 1.98 V, -40 C (`signoff sim signoff/gleam-link.toml BENCH --corner ss
+  --at vdd=1.98`): noise 73.6 nA, Zt 74.5 dBOhm, bandwidth 684 MHz, peaking 0.49 dB, wake 236.3 ns,
+  margins 82.4 mV or more at the nominal VTUNE (M1 54.2 mV at 0.67 V). Fast transistors, low
+  passives, 1.62 V, 85 C (`--corner ff --at vdd=1.62 --at temp=85`): Zt 70.1 dBOhm, bandwidth 445
+  MHz, peaking 0.19 dB, wake 216.2 ns, margins 91.1 mV or more; its noise is the project row
+  noise_crossing.
 
 ## VTUNE trim range
 
@@ -403,6 +442,17 @@ below were caught by the designer's check (`make layout`: Magic's DRC, then netg
   `signoff sim signoff/gleam-link.toml noise --corner ff --at vdd=1.62 --at temp=85`). At 3.5 um
   the wake read 362.6 ns and the noise 119.9 nA at VTUNE 1.2 V, too close to 120. C_PB's length
   moved the wake by less than 0.1 ns and stays.
+- **The narrower and taller sinks in the drawn blocks.** Redrawn for the crossing's fix, each
+  failure caught by `make layout`: in gl_postamp the S line, which ran between the sink's buses, and
+  NB's via on the gate bar came within 0.1 um of the 1 um sink's buses (met2.2); S now runs 0.7 um
+  over the drain bus and NB lands past the source bus's end. In gl_replica the RSK array, placed
+  over the input device's ring, overlapped the taller lvt sink's (li, licon, diff), its RI bus
+  landed on RT's bus (netgen: RI and RT one net), XMSINK's lower gate bar missed the NB line drawn
+  at XMRDN's gate height, and VPR's line, placed over the sink's ring, came 0.14 um from XMPDV's
+  (met2.2); each is now placed from the taller of its neighbours or tied by its own strap. A first
+  try with the post-amplifier at 30 um put VPOST's bus on the I_Y mirror's VDD bus, which hangs from
+  the same row top (netgen: VPOST and VDD shorted).
+
 ## Measurement
 
 - **The noise band stopped short.** The noise bench swept `dec 100 10k 250meg`, whose last
