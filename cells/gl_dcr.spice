@@ -26,7 +26,7 @@ XRIB2 rib GB VSS sky130_fd_pr__res_high_po w=0.35 l=18
 * the pair stays near weak inversion and leaves its tail some room there. The TOUT side is three
 * times wider, so that the loop rests off until TOUT stands well above RT (designed for about
 * 37 mV, four sigma of the main path's offset against the replica and of the pair's own; drawn,
-* the light source returns 6.2 to 10.2 uA of 20 uA of light, block row dcr_source), so that no
+* the light source returns 6.3 to 10.2 uA of 20 uA of light, block row dcr_source), so that no
 * dark receiver turns the light source on. The second stage swings VDC up to VDD, which the pair's
 * own output cannot reach, so the light source turns fully off in the dark.
 * 5/0.5 units, drawn interleaved (B B B A A B B B) between two dummies: XMA is two, XMB six
@@ -65,7 +65,7 @@ XMPFN PF NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58
 
 * LOOP CAPACITOR
 * Miller, from VDC back to VO, about 3 pF: the slow tail puts the loop's crossing, the signal
-* path's low corner, at 11 to 65 kHz on 20 to 50 uA of light (stb_dcr bench, five corners). PMOS
+* path's low corner, at 11 to 59 kHz on 20 to 50 uA of light (stb_dcr bench, five corners). PMOS
 * gates in a well of their own on VDC, so that they sit in inversion in the dark and in
 * accumulation when lit. The zero's 38 kOhm, against the second stage's 1/gm of about 20 kOhm,
 * gives the fast mode its margin (109 deg or more at 50 uA, drawn).

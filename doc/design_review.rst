@@ -242,3 +242,9 @@ The latest result of each is kept in the project's review table, Review status.
      - medium
      - 110 nA, first by taking the replica's share out of the band.
      - noise bench at every corner, the crossing and both VTUNE ends; pending until met
+   * - DR33
+     - Slow transistors, low passives, 1.62 V, 85 C was never run: the post-amplifier leaves
+       saturation, Zt 64.8 dBOhm, noise 141 nA.
+     - high
+     - VPOST's sink cut to four half-width units; the level-shift sink lvt.
+     - crossing configuration's rows

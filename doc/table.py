@@ -112,30 +112,31 @@ def fail(message):
     sys.exit(1)
 
 
-def read_values(path):
+def records(path):
     if not os.path.isfile(path):
         fail(f"no {path}: run signoff first")
-    values = {}
     with open(path) as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].rstrip(",")
-            # a run that gave no figure (a wake that never settles) is kept as nan, printed "none"
-            try:
-                value = float(record["value"])
-            except ValueError:
-                value = float("nan")
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+        return list(csv.DictReader(handle))
+
+
+def read_values(path):
+    values = {}
+    for record in records(path):
+        corner = record["where"].split()[0].rstrip(",")
+        # a run that gave no figure (a wake that never settles) is kept as nan, printed "none"
+        try:
+            value = float(record["value"])
+        except ValueError:
+            value = float("nan")
+        values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return values
 
 
 def read_points(path):
     """{row: {where: value}}, each point of a row as signoff names it."""
-    if not os.path.isfile(path):
-        fail(f"no {path}: run signoff first")
     points = {}
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            points.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    for record in records(path):
+        points.setdefault(record["row"], {})[record["where"]] = float(record["value"])
     return points
 
 

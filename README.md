@@ -40,58 +40,57 @@ VLS, and the replica's own excess current slews it up.
 Light moves the main path off the replica's point, so gl_dcr compares TOUT with the replica's own
 TOUT (RT) and gives the light's current back to IIN through a light source of its own, driven by a
 two-stage transconductor with a Miller capacitor. It rests off in the dark: its 3:1 pair makes it
-act only once TOUT stands well above RT (about 10 to 14 uA of light; on 20 uA it returns 6.2 to
+act only once TOUT stands well above RT (about 10 to 14 uA of light; on 20 uA it returns 6.3 to
 10.2 uA), more than four sigma of the offsets, so that no dark receiver's operating point, and none
 of the dark rows, depends on it. In its slow mode the loop's crossing, the signal path's low
-corner, lies at 11 to 65 kHz; PD or a bias that is still down sets a fast mode, which a
+corner, lies at 11 to 59 kHz; PD or a bias that is still down sets a fast mode, which a
 level detector on the loop's own error ends. The 7-sigma link count takes its noise from .noise runs
 at the pattern's two levels, since ngspice's devices are silent in transient.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of 01ba23b (`make test` draws
-every block and the macro, then runs `signoff run signoff/gleam-link.toml` and `signoff run
-signoff/core.toml`); the tables are printed from that run's `build/signoff/` by `python3
-doc/table.py`. "transistors" means all six blocks as extracted from their drawn layout
-(capacitance only) with the wiring between them extracted from the drawn leaf gl_wires, under
-the top gl_rx's schematic (values.csv names such a netlist "schematic"); "model" means the Python model
-fitted at that corner from block runs of the same netlists. Rows with 30 mismatch samples give
-the worst sample at each corner, the others the nominal run, and a row with several points (VTUNE
-ends, light levels) its worst point; "none" is a run that gave no figure (a wake that does not
-settle). The replica loop's phase margin, the rewake and the rows from the saturation margins on
-are the project's; the other limits are the
+The figures come from the sign-off runs of a5049ca as `make test` makes them (`make draw`, then
+`signoff run` on `signoff/gleam-link.toml`, `signoff/crossing.toml` and `signoff/core.toml`); the
+tables are printed from their `build/signoff/` by `python3 doc/table.py`. "transistors" means all
+six blocks as extracted from their drawn layout (capacitance only) with the wiring between them
+extracted from the drawn leaf gl_wires, under the top gl_rx's schematic (values.csv names such a
+netlist "configured"); "model" means the Python model fitted at that corner from block runs of the
+same netlists. Rows with 30 mismatch samples give the worst sample at each corner, the others the
+nominal run, and a row with several points (VTUNE ends, light levels) its worst point; "none" is a
+run that gave no figure (a wake that does not settle). The replica loop's phase margin, the rewake
+and the rows from the saturation margins on are the project's; the other limits are the
 specification's.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.69 | 73.53 | 72.49 | 70.06 | 70.65 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 613.23 | 495.74 | 577.15 | 511.21 | 602.45 |
-| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 649.87 |  |  |  |  |
-| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.207 | 0.246 | 0.223 | 0.172 | 0.226 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 93.07 | 76.54 | 91.93 | 104.59 | 92.96 |
-| Active power (mW) | <= 6.5 at tt | transistors | 6.16 |  |  |  |  |
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.35 | 73.13 | 72.26 | 69.95 | 70.58 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 634.49 | 531.08 | 600.59 | 590.55 | 658.03 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 682.06 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.17 | 0.193 | 0.413 | 0.156 | 0.18 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 89.53 | 72.30 | 88.43 | 97.73 | 88.81 |
+| Active power (mW) | <= 6.5 at tt | transistors | 5.84 |  |  |  |  |
 | Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.056 |  |
-| Wake (ns), longest of 30 samples | <= 400 | transistors | 248.08 | 237.9 | 282.99 | 388.95 | 266.19 |
-| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.21 |  |  |  |
-| Output offset, sigma of 30 samples (mV) | reported | transistors | 8.39 |  |  |  |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 232.29 | 227.24 | 270.81 | 362.83 | 205.87 |
+| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.20 |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 11.51 |  |  |  |  |
 | Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | transistors | 79.04 | 76.81 | 73.95 | 87.42 | 84.39 |
-| Replica loop phase margin (deg) | >= 45 | transistors | 79.55 | 76.90 | 79.60 | 96.43 | 83.55 |
-| Start-up after the supply ramp (ns) | <= 400 | transistors | 6.51 | 0 | 5.35 | 9.44 | 3.59 |
-| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 240.93 | 229.73 | 275.31 | 370 | 234.53 |
-| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 88.88 | 84.36 | 95.61 | 84.13 | 78.77 |
-| Post-amplifier saturation margin (mV) | >= 50 | transistors | 281.49 | 79.43 | 109.35 | 445.71 | 455.83 |
-| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.51 | 320.22 | 149.96 | 110.27 | 295.99 |
-| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 118.06 |  |
-| Model bandwidth against the transistors (%) | <= 15 | model | 0.786 | 0.463 | 1.18 | 14.24 | 6.87 |
-| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 97.37 | 97.18 | 97.28 | 96.92 | 97.20 |
-| Buffer output pole with its load (MHz) | >= 1500 | model | 3501 | 3101 | 2867 | 3912 | 4365 |
-| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 74.24 | 77.77 | 75.48 | 71.53 | 72.86 |
-| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 608.85 | 493.89 | 571.01 | 521.71 | 610.44 |
-| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.217 | 0.255 | 0.249 | 0.133 | 0.22 |
-| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 91.81 | 74.84 | 90.41 | 103.53 | 92.03 |
-| M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.498 | 0.226 | 0.483 | 0.691 | 0.52 |
+| TIA loop phase margin (deg) | >= 45 | transistors | 78.44 | 75.42 | 72.75 | 86.07 | 83.24 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 80.06 | 78.00 | 80.14 | 97.42 | 82.49 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.20 | 0 | 4.12 | 8.34 | 3.48 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 226.87 | 216.56 | 261.87 | 354.13 | 197.99 |
+| Gyrator M1 saturation margin (mV) | >= 50 | transistors | 89.04 | 86.27 | 95.62 | 84.08 | 79.11 |
+| Post-amplifier saturation margin (mV) | >= 50 | transistors | 337.65 | 128.52 | 173.73 | 515.42 | 502.63 |
+| Buffer tail saturation margin (mV) | >= 50 | transistors | 216.38 | 317.87 | 149.96 | 110.31 | 295.71 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 111.06 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 0.626 | 2.09 | 2.46 | 9.10 | 3.68 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 98.12 | 98.10 | 86.98 | 97.74 | 97.97 |
+| Buffer output pole with its load (MHz) | >= 1500 | model | 3501 | 3100 | 2867 | 3912 | 4365 |
+| Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 73.70 | 77.80 | 74.93 | 71.00 | 72.51 |
+| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 645.47 | 529.18 | 605.15 | 604.47 | 676.28 |
+| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.186 | 0.208 | 0.213 | 0.107 | 0.188 |
+| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 88.30 | 70.65 | 87.03 | 96.76 | 87.92 |
+| M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.521 | 0.221 | 0.507 | 0.706 | 0.535 |
 | Bit errors on 0 and 20 uA of ambient light, worst | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors on 50 uA of ambient light | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors at 100 uA pp | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
@@ -99,17 +98,17 @@ specification's.
 | Wake with 50 uA of ambient light (ns) | <= 400 | transistors | none | none | none | none | none |
 | Wake after 5 ns of PD with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
 | Start-up with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
-| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 88.13 | 89.27 | 87.96 | 86.40 | 88.61 |
-| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 117.4 | 126.38 | 114.69 | 108.95 | 118.11 |
-| M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.39 | 42.58 | 60.10 | 55.66 | 46.79 |
-| Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 246.03 | 47.43 | 72.80 | 417.41 | 423.56 |
-| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.33 | 285.77 | 120.06 | 88.96 | 269.77 |
-| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 118.96 |  |
-| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 248.89 | 242.98 | 281.42 | 372.8 | 251.86 |
-| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 380.65 |  |
-| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.357 | 0.388 | 0.352 | 0.378 | 0.329 |
-| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.56 | 1.60 | 1.50 | 0.943 | 1.50 |
-| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.6 | 316.09 | 334.6 | 304.29 | 431.85 |
+| Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 88.03 | 89.23 | 87.90 | 85.95 | 88.39 |
+| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 120.58 | 132.46 | 119.36 | 107.67 | 122.07 |
+| M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.52 | 43.76 | 60.10 | 55.60 | 47.07 |
+| Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 302.29 | 96.83 | 137.63 | 487.2 | 470.35 |
+| Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.17 | 283.16 | 120.05 | 89.01 | 269.43 |
+| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 111.56 |  |
+| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 236.53 | 232.86 | 271.71 | 341.35 | 209.15 |
+| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 383.26 |  |
+| Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.344 | 0.442 | 0.34 | 0.375 | 0.328 |
+| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.54 | 1.66 | 1.47 | 0.919 | 1.55 |
+| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.88 | 309.96 | 330.55 | 302.11 | 449.69 |
 
 | row | limit | on | figure |
 |---|---|---|---|
@@ -119,16 +118,28 @@ specification's.
 | Worst setup slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 4.52 |
 | Worst hold slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 0.0735 |
 
-The row "Input noise at ff, 1.62 V, 85 C" is a crossing that the specification's ranges allow and
-no corner holds: fast transistors with low passives at 1.62 V and 85 C. The rows not met (M2 at the
-1 level, the wake, rewake and start-up with 50 uA of ambient light, the margins at VTUNE 0.6 and
-1.2 V) are on the pending list with their attempts; the datasheet states the trim range that holds,
-0.67 to 1.13 V. Two other crossings were run once outside CI, with gl_dcr but before gl_replica,
-gl_dcr, gl_bias and gl_buffer were drawn (Design failures, Crossings): at slow transistors with low passives, 1.62 V and -40 C the post-amplifier keeps
-49.7 mV of saturation margin against the project's 50 mV, on the pending list; at slow
-transistors, high passives, 1.98 V and -40 C every figure holds at the nominal VTUNE. The
-datasheet adds the model's own figures at each corner (TIA f0 and Q, the gyrator's zero and
-shelf, the dark level and an offset estimate).
+The rows "Input noise at ff, 1.62 V, 85 C" hold a crossing that the specification's ranges allow and
+no corner holds: fast transistors with low passives at 1.62 V and 85 C. Slow transistors with low
+passives at 1.62 V and 85 C is another, with a configuration of its own, `signoff/crossing.toml`:
+the specification's Zt, bandwidth, peaking and noise bounds at the nominal VTUNE and at both ends of
+the stated trim range, where its run ends SIGNOFF PASS.
+
+| slow transistors, low passives, 1.62 V, 85 C | limit | on | VTUNE 0.67 V | VTUNE 0.9 V | VTUNE 1.13 V |
+|---|---|---|---|---|---|
+| Transimpedance at 1 MHz (dBOhm) | >= 66 | transistors | 70.10 | 69.18 | 68.16 |
+| -3 dB bandwidth (MHz) | >= 250 | transistors | 757.29 | 789.99 | 810.82 |
+| Peaking (dB) | <= 1.5 | transistors | 0.177 | 0.14 | 0.109 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 108.66 | 110.54 | 113.08 |
+
+The rows not met (M2 at the 1 level at ss, the wake, rewake and start-up with 50 uA of ambient
+light, M1's margin at VTUNE 0.6 V) are on the pending list with their attempts; the datasheet states
+the trim range that holds, 0.67 to 1.13 V. The other two crossings were run once outside CI with
+every block drawn (Design failures, Crossings), and every figure holds there at the nominal VTUNE:
+at slow transistors with low passives, 1.62 V and -40 C the post-amplifier keeps 115.3 mV of
+saturation margin, Zt is 74.4 dBOhm and the noise 80.9 nA; at slow transistors, high passives, 1.98
+V and -40 C the margins are 82.4 mV or more, Zt is 74.5 dBOhm and the noise 73.6 nA. The datasheet
+adds the model's own figures at each corner (TIA f0 and Q, the gyrator's zero and shelf, the dark
+level and an offset estimate).
 
 ### The drawn blocks and the macro
 
@@ -149,22 +160,22 @@ as a leaf of its own (m3 stubs onto the blocks' ports, m4 tracks, rails), so tha
 on extracted leaves and extracted wiring; it adds the macro's pins and writes its LEF abstract
 (`build/layout/gl_rx.lef`). The split of the first core script into gl_tia.tcl and gl_postamp.tcl
 left their GDS unchanged (a KLayout XOR of every layer and of the labels against the old
-script's). From the kind-analog run (`signoff run signoff/core.toml` in the CI run of 01ba23b):
+script's). From the kind-analog run (`signoff run signoff/core.toml` in the sign-off runs of a5049ca):
 
 | cell | size (um) | area (um2) | LVS (netgen) | extracted wiring (fF) | its own row, five corners |
 |---|---|---|---|---|---|
-| gl_tia | 34.55 x 34.97 | 1208 | 60 devices, 10 ports | 173.3 | Zt into the post-amplifier 71.46 to 74.50 dBOhm (>= 66) |
-| gl_postamp | 33.01 x 35.66 | 1177 | 48 devices, 9 ports | 176.2 | gain at 1 MHz 1.06 to 1.29 (>= 0.8) |
-| gl_replica | 74.73 x 90.33 | 6750 | 183 devices, 10 ports | 569.7 | M2's current 1.42 to 1.72 NB units (1.2 to 2.0) |
-| gl_dcr | 65.90 x 47.04 | 3100 | 73 devices, 12 ports | 445.4 | light source on 20 uA of light 6.23 to 10.19 uA (>= 5) |
+| gl_tia | 34.55 x 35.45 | 1224 | 60 devices, 10 ports | 174.7 | Zt into the post-amplifier 71.48 to 74.49 dBOhm (>= 66) |
+| gl_postamp | 33.01 x 35.66 | 1177 | 48 devices, 9 ports | 174.3 | gain at 1 MHz 1.01 to 1.32 (>= 0.8) |
+| gl_replica | 74.73 x 90.83 | 6788 | 183 devices, 10 ports | 571.2 | M2's current 1.37 to 1.72 NB units (1.2 to 2.0) |
+| gl_dcr | 65.90 x 47.04 | 3100 | 73 devices, 12 ports | 445.4 | light source on 20 uA of light 6.34 to 10.21 uA (>= 5) |
 | gl_bias | 49.91 x 45.99 | 2296 | 112 devices, 6 ports | 301.6 | NB unit 12.63 to 30.60 uA (11 to 34) |
 | gl_buffer | 34.54 x 23.59 | 815 | 7 devices, 7 ports | 94.5 | gain at 1 MHz into 200 fF 0.842 to 0.867 (>= 0.8) |
-| gl_wires | 188.99 x 169.37 | (the macro's outline) | not run by the sign-off: no device (pending, 'tool:'); `layout/check.sh` stands in | 383.3 | none |
-| gl_rx | 188.99 x 169.37 | 32009 | 483 devices, 6 ports | 2079 (flat) | Zt at 1 MHz of the extracted macro 70.88 to 74.92 dBOhm (>= 66) |
+| gl_wires | 188.99 x 169.87 | (the macro's outline) | not run by the sign-off: no device (pending, 'tool:'); `layout/check.sh` stands in | 383.7 | none |
+| gl_rx | 188.99 x 169.87 | 32104 | 483 devices, 6 ports | 2081 (flat) | Zt at 1 MHz of the extracted macro 70.44 to 75.10 dBOhm (>= 66) |
 
 Every cell has no violation in the kit's KLayout deck and Magic's full rules; the LEF check
 passes (6 pins, no metal outside a PIN or OBS). The macro's pins: VSS (m2) on the left edge,
-y 10 to 72 um; VDD (m2) on the right edge, y 56 to 161 um; IIN (m3) at x 84.7 um and VTUNE (m3)
+y 10 to 72 um; VDD (m2) on the right edge, y 56 to 162 um; IIN (m3) at x 84.7 um and VTUNE (m3)
 at x 140.6 um on the bottom edge; OUT (m4) on the right edge at y 58.0 um; PD (m3) at x 27.6 um
 on the top edge. The blocks cover 48 % of the outline. The two layout faults, Rf's middle unit
 left unconnected in gl_tia and gl_buffer's NB strap left out of the macro, each fail LVS.
@@ -180,7 +191,7 @@ make eye CORNER=tt                     # the model's PRBS7 eye, doc/img/model_ey
 make seq                               # the sequencer's self-checking bench and reset test (Icarus)
 make flow                              # the sequencer through the stock OpenROAD flow on sky130hd
 make curves                            # the datasheet's curves in doc/img/, from bench runs at tt
-make test                              # pytest, the drawn core, both signoff runs, the pending list
+make test                              # pytest, the drawn core, the three signoff runs, the pending list
 ```
 
 `make ac`, `make noise`, `make wake`, `make rewake`, `make powerup`, `make stb`, `make level`,
@@ -218,24 +229,27 @@ and obstructions). `.ci/run` sets up a Python venv from `requirements.txt` and r
 | `layout/` | one Magic script a drawn block (`gl_tia.tcl`, `gl_postamp.tcl`, `gl_replica.tcl`, `gl_dcr.tcl`, `gl_bias.tcl`, `gl_buffer.tcl`), each sourcing the shared drawing procedures of `lib.tcl` and placing the kit's device generators; the wiring leaf `gl_wires.tcl` and the macro `gl_rx.tcl` (pins, LEF); the designer's DRC and LVS (`check.sh`, `check.tcl`); the plot script and `core.png` and `gl_rx.png`, made by `make plot` |
 | `gleam/` | raw-file reader and the measurement code that the benches' post steps run (measure, stability; netlist picks the noise groups by net); `model.py`, the model's equations; `fit.py`, the model bench (block runs and the fit); `eye.py`, the model eye's plot |
 | `tests/` | pytest tests of the measurement code and the model, their test inputs, and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`gleam-link.toml`, `crossing.toml`, `core.toml`, and `receiver.toml`, the cells and benches that the first two share), the locked limits and the pending list |
 | `doc/` | the datasheet; design review, review status, design failures; `curves.py` (make curves) and the curves it made in `img/`; `table.py`, which prints the results tables from a sign-off run |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
-and the sky130A kit under `$PDK_ROOT`. `make draw` draws the six blocks, the wiring leaf and the
-macro with its LEF first; then `signoff run signoff/gleam-link.toml` runs every bench at the five
-corners and with mismatch on the extracted blocks and wiring, holds each figure to its limit, and
-plants the faults under `tests/faults/`, and `signoff run signoff/core.toml` checks every drawn
-cell and the macro (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the
-macro's LEF), runs each block's own row and the macro's, prints their areas, and plants the two
-layout faults. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. In
-the CI run of 01ba23b (`.ci/run` on a clean clone, 23 minutes; 14 before the blocks and wiring
-were drawn, the drawn leaves' DRC, LVS and extraction and the slower simulation of their
-extracted netlists making the difference) both runs end SIGNOFF OPEN: every item that fails is on
-the pending list, with its figure and the attempts made (the light loop's M2 row and lit wakes,
-the VTUNE-end margins) or, for gl_wires' LVS, with a 'tool:' reason and the check that stands in;
-CI then prints that list, which also holds the project's own open items (the noise margin to
-110 nA, the light loop's dark margin, the crossings run once outside CI).
+ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and
+the sky130A kit under `$PDK_ROOT`. `make draw` draws the six blocks, the wiring leaf and the macro
+with its LEF first; then `signoff run signoff/gleam-link.toml` runs every bench at the five corners
+and with mismatch on the extracted blocks and wiring, holds each figure to its limit, and plants the
+faults under `tests/faults/`; `signoff run signoff/crossing.toml` runs the ac and noise benches at
+slow transistors with low passives, 1.62 V and 85 C; and `signoff run signoff/core.toml` checks
+every drawn cell and the macro (DRC in the kit's KLayout deck and Magic's full rules, LVS,
+extraction, the macro's LEF), runs each block's own row and the macro's, prints their areas, and
+plants the two layout faults. The last line of each run is its verdict, and only SIGNOFF PASS is
+signed off. In CI the crossing's run ends SIGNOFF PASS and the other two SIGNOFF OPEN: every item
+that fails is on the pending list, with its figure and the attempts made (the light loop's M2 row at
+ss and lit wakes, M1's margin at VTUNE 0.6 V) or, for gl_wires' LVS, with a 'tool:' reason and the
+check that stands in. CI then prints that list, which also holds the project's own open items (the
+noise margin to 110 nA, the light loop's dark margin). In the sign-off runs of a5049ca `signoff run
+signoff/gleam-link.toml` took 72 minutes (59 for the rows, 13 for the faults), past the 30 that CI
+aims at and the 23 of the whole CI run of 01ba23b; on that machine a single bench took as long on
+the revision before (the sim bench at tt, 3 minutes on either), so the difference is the machine's,
+not the change's.
