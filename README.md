@@ -49,17 +49,17 @@ at the pattern's two levels, since ngspice's devices are silent in transient.
 
 ## Results
 
-The figures come from the sign-off runs of a5049ca as `make test` makes them (`make draw`, then
-`signoff run` on `signoff/gleam-link.toml`, `signoff/crossing.toml` and `signoff/core.toml`); the
-tables are printed from their `build/signoff/` by `python3 doc/table.py`. "transistors" means all
-six blocks as extracted from their drawn layout (capacitance only) with the wiring between them
-extracted from the drawn leaf gl_wires, under the top gl_rx's schematic (values.csv names such a
-netlist "configured"); "model" means the Python model fitted at that corner from block runs of the
-same netlists. Rows with 30 mismatch samples give the worst sample at each corner, the others the
-nominal run, and a row with several points (VTUNE ends, light levels) its worst point; "none" is a
-run that gave no figure (a wake that does not settle). The replica loop's phase margin, the rewake
-and the rows from the saturation margins on are the project's; the other limits are the
-specification's.
+The figures come from one run of `.ci/run` on a clean clone of 7d67a07 (`make test` draws every
+block and the macro, then runs `signoff run` on `signoff/gleam-link.toml`, `signoff/crossing.toml`
+and `signoff/core.toml`); the tables are printed from that run's `build/signoff/` by `python3
+doc/table.py`. "transistors" means all six blocks as extracted from their drawn layout (capacitance
+only) with the wiring between them extracted from the drawn leaf gl_wires, under the top gl_rx's
+schematic (values.csv names such a netlist "configured"); "model" means the Python model fitted at
+that corner from block runs of the same netlists. Rows with 30 mismatch samples give the worst
+sample at each corner, the others the nominal run, and a row with several points (VTUNE ends, light
+levels) its worst point; "none" is a run that gave no figure (a wake that does not settle). The
+replica loop's phase margin, the rewake and the rows from the saturation margins on are the
+project's; the other limits are the specification's.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ as a leaf of its own (m3 stubs onto the blocks' ports, m4 tracks, rails), so tha
 on extracted leaves and extracted wiring; it adds the macro's pins and writes its LEF abstract
 (`build/layout/gl_rx.lef`). The split of the first core script into gl_tia.tcl and gl_postamp.tcl
 left their GDS unchanged (a KLayout XOR of every layer and of the labels against the old
-script's). From the kind-analog run (`signoff run signoff/core.toml` in the sign-off runs of a5049ca):
+script's). From the kind-analog run (`signoff run signoff/core.toml` in the CI run of 7d67a07):
 
 | cell | size (um) | area (um2) | LVS (netgen) | extracted wiring (fF) | its own row, five corners |
 |---|---|---|---|---|---|
@@ -248,8 +248,7 @@ signed off. In CI the crossing's run ends SIGNOFF PASS and the other two SIGNOFF
 that fails is on the pending list, with its figure and the attempts made (the light loop's M2 row at
 ss and lit wakes, M1's margin at VTUNE 0.6 V) or, for gl_wires' LVS, with a 'tool:' reason and the
 check that stands in. CI then prints that list, which also holds the project's own open items (the
-noise margin to 110 nA, the light loop's dark margin). In the sign-off runs of a5049ca `signoff run
-signoff/gleam-link.toml` took 72 minutes (59 for the rows, 13 for the faults), past the 30 that CI
-aims at and the 23 of the whole CI run of 01ba23b; on that machine a single bench took as long on
-the revision before (the sim bench at tt, 3 minutes on either), so the difference is the machine's,
-not the change's.
+noise margin to 110 nA, the light loop's dark margin). The CI run of 7d67a07 took 72 minutes (55 for
+gleam-link's rows, 15 for its faults), past the 30 that CI aims at and the 23 of the CI run of
+01ba23b; on that machine one bench took as long on the revision before (the sim bench at tt,
+3 minutes on either), so the difference lies in the machine, not in the change.

@@ -38,8 +38,8 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 | pin | kind | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; one ground |
-| IIN | analog in | photodiode cathode; DC set inside, 0.74 (ff) to 0.86 V (ss) (the model bench's .op of the receiver at the five corners, sign-off runs of a5049ca) |
-| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.355 to 0.441 V at the five corners (model bench, the dark level from the .op, sign-off runs of a5049ca); falls with light |
+| IIN | analog in | photodiode cathode; DC set inside, 0.74 (ff) to 0.86 V (ss) (the model bench's .op of the receiver at the five corners, CI run of 7d67a07) |
+| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.355 to 0.441 V at the five corners (model bench, the dark level from the .op, CI run of 7d67a07); falls with light |
 | PD | digital in | high powers every branch down (0.056 uA at ff, 1.98 V, 85 C), low wakes |
 | VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V; trim range 0.67 to 1.13 V (below) |
 | gl_seq CLK | digital in | the bench clock; timed at 100 MHz (10 ns) through the flow |
@@ -63,11 +63,11 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 
 ## Results
 
-From the sign-off runs of a5049ca as `make test` makes them (`make draw`, then `signoff run` on
-`signoff/gleam-link.toml`, `signoff/crossing.toml` and `signoff/core.toml`), the five tables below
-are the output of `python3 doc/table.py` on their `build/signoff/`. In CI the crossing's run ends
-SIGNOFF PASS, and the other two SIGNOFF OPEN with only pending rows failing (gleam-link) and only
-gl_wires' LVS, a pending tool item (core).
+From one run of `.ci/run` on a clean clone of 7d67a07 (`make test`: pytest, the drawn blocks and
+macro, then `signoff run` on `signoff/gleam-link.toml`, SIGNOFF OPEN with only pending rows
+failing, `signoff/crossing.toml`, SIGNOFF PASS, and `signoff/core.toml`, SIGNOFF OPEN with only
+gl_wires' LVS, a pending tool item, failing), the five tables below are the output of `python3
+doc/table.py` on that run's `build/signoff/`.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -230,8 +230,8 @@ the six pins, everything else an obstruction on each layer up to met4); neither 
 
 ## Light, trim and supply
 
-The figures in this section come from the sign-off runs of a5049ca (every block and the wiring
-extracted), their values.csv and their bench logs.
+The figures in this section come from the CI run of 7d67a07 (`.ci/run` on a clean clone, every
+block and the wiring extracted), its values.csv and its bench logs.
 
 **Ambient light.** gl_dcr gives the light's DC current back to IIN above a dead zone: on 20 uA of
 light it returns 6.3 (ff) to 10.2 uA (ss_hot) (the block row dcr_source), so it rests off below
@@ -295,7 +295,7 @@ as soon as PD or POR rises. For OUT to be valid when READY rises:
     COUNT >= ceil(t_wake / T_CLK) - 2
 
 With the longest wake measured, 383.3 ns (the worst of 30 mismatch samples at ff and VTUNE
-0.6 V, in the sign-off runs above; the dark wake row's worst of 150 runs is 362.8 ns, ff), and
+0.6 V, in the CI run above; the dark wake row's worst of 150 runs is 362.8 ns, ff), and
 with the specification's bound of 400 ns for margin:
 
 | CLK | T_CLK | COUNT from 383.3 ns | COUNT from 400 ns |
@@ -314,7 +314,7 @@ so COUNT up to 255 (2.57 us at 100 MHz) holds READY high for as long as PD stays
 ## Power-up
 
 With PD held low through a supply ramp of 0 to VDD in 10 us, OUT is within 2 % of its dark level
-at most 8.3 ns after the ramp ends (startup row, ff, sign-off runs of a5049ca). gl_seq's READY needs POR (or PD) high while
+at most 8.3 ns after the ramp ends (startup row, ff, CI run of 7d67a07). gl_seq's READY needs POR (or PD) high while
 the supply comes up; it then rises COUNT + 3 edges after both are low.
 
 ## Not covered
