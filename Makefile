@@ -1,6 +1,7 @@
 CONFIG  := signoff/gleam-link.toml
 CORE_CONFIG := signoff/core.toml
-# the crossing of slow transistors with low passives at 1.62 V and 85 C, which no corner holds
+# the crossings that no corner holds: slow transistors, low passives, 1.62 V, 85 C, and fast
+# transistors, high passives, 1.98 V, -40 C
 CROSSING_CONFIG := signoff/crossing.toml
 CORNERS := tt ss ss_hot ff ff_cold
 CORNER  ?= tt

@@ -80,14 +80,18 @@ LOGIC = [
     ("flow_hold", "Worst hold slack, slow and fast, 5 % derate (ns)", ">= 0", "routed, OpenSTA"),
 ]
 
-# the crossing's configuration: slow transistors, low passives, 1.62 V, 85 C, at three VTUNE points
-CROSSING = "ss_lowrc_hot"
+# the crossings' configuration, each at its own corner and at three VTUNE points
 CROSSING_VTUNE = ["0.67", "0.9", "1.13"]
-CROSSING_ROWS = [
-    ("crossing_zt", "Transimpedance at 1 MHz (dBOhm)", ">= 66"),
-    ("crossing_bw", "-3 dB bandwidth (MHz)", ">= 250"),
-    ("crossing_peaking", "Peaking (dB)", "<= 1.5"),
-    ("crossing_noise", "Input noise to 250 MHz (nA rms)", "<= 120"),
+CROSSINGS = [
+    ("ss_lowrc_hot", "slow transistors, low passives, 1.62 V, 85 C", [
+        ("crossing_zt", "Transimpedance at 1 MHz (dBOhm)", ">= 66"),
+        ("crossing_bw", "-3 dB bandwidth (MHz)", ">= 250"),
+        ("crossing_peaking", "Peaking (dB)", "<= 1.5"),
+        ("crossing_noise", "Input noise to 250 MHz (nA rms)", "<= 120"),
+    ]),
+    ("ff_highrc_cold", "fast transistors, high passives, 1.98 V, -40 C", [
+        ("crossing_wake", "Wake-up, PD low to 2 % of the dark final value (ns)", "<= 400"),
+    ]),
 ]
 
 MODEL_FIGURES = [
@@ -197,18 +201,18 @@ def main(argv):
 
     print()
     crossing = read_points(os.path.join(build, "crossing", "spec", "values.csv"))
-    print("| slow transistors, low passives, 1.62 V, 85 C | limit | on | "
-          + " | ".join(f"VTUNE {v} V" for v in CROSSING_VTUNE) + " |")
-    print("|---|---|---|" + "---|" * len(CROSSING_VTUNE))
-    for row, label, limit in CROSSING_ROWS:
-        found = crossing.get(row, {})
-        wheres = [f"{CROSSING} vtune_nom={v}" for v in CROSSING_VTUNE]
-        missing = [w for w in wheres if w not in found]
-        if missing:
-            fail(f"no {row} at {', '.join(missing)} in the crossing values")
-        print(f"| {label} | {limit} | {TRANSISTORS} | " + " | ".join(number(found[w]) for w in wheres) + " |")
+    for corner, title, rows in CROSSINGS:
+        print(f"| {title} | limit | on | " + " | ".join(f"VTUNE {v} V" for v in CROSSING_VTUNE) + " |")
+        print("|---|---|---|" + "---|" * len(CROSSING_VTUNE))
+        for row, label, limit in rows:
+            found = crossing.get(row, {})
+            wheres = [f"{corner} vtune_nom={v}" for v in CROSSING_VTUNE]
+            missing = [w for w in wheres if w not in found]
+            if missing:
+                fail(f"no {row} at {', '.join(missing)} in the crossing values")
+            print(f"| {label} | {limit} | {TRANSISTORS} | " + " | ".join(number(found[w]) for w in wheres) + " |")
+        print()
 
-    print()
     figures = model_figures(os.path.join(build, "gleam-link", "spec", "model"))
     print("| model figure | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
