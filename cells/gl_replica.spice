@@ -181,10 +181,11 @@ XMDNC VLSO NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 XMDND VLSO NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS-READY HOLD
-* VLSO is held at VSS until NB is up: while the TIA load is still off, the replica's M2 runs far
-* above its target and would drive VLSO past the level where the sources turn off. A ratioed
-* inverter on NB releases it, at a PD edge and at power-up alike.
-XMRDN RDY NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt: with NB up at 0.83 V, RDY sits under 1 mV
+* VLSO is held at VSS until NB is nearly up: while the bias still settles, the TIA load and the
+* replica's I_Y (PG follows NB) lag, so the replica's M2 runs above its target and would wind
+* VLSO up past the level where the sources turn off, from where the loop returns slowly. A
+* ratioed inverter on NB releases it, at a PD edge and at power-up alike.
+XMRDN RDY NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; regular Vt and weak: trips at NB 0.66 to 0.72 V, 0.09 to 0.2 V under NB's final value, as NB's Vt tracks; RDY then sits under 26 mV
 XMRDP RDY NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, under 0.4 uA once NB is up
 XMRCL VLSO RDY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -48,8 +48,8 @@ set mx_nf 20
 set mdn_nf 4
 set mpu_w 16                 ;# XMPU and XMUP, one finger each
 set mpu_l 1
-set mrdn_w 4                 ;# XMRDN, lvt
-set mrdn_l 0.5
+set mrdn_w 0.42              ;# XMRDN
+set mrdn_l 1
 set mrdp_w 0.42              ;# XMRDP
 set mrdp_l 4
 set mcl_w 2                  ;# XMRCL and XMCLC
@@ -140,7 +140,7 @@ mos mpdv nfet_01v8 [get mtpd x] [on_grid [expr {$y_row + [n_ring $sw_w]}]] $sw_w
 set y_row [expr {[ring_y ry top] + $apart}]
 set x_next [expr {[ring_x ccn right] + 2.0}]
 row mcl nfet_01v8 $mcl_w $mcl_l 2 0
-row mrdn nfet_01v8_lvt $mrdn_w $mrdn_l 1 $apart
+row mrdn nfet_01v8 $mrdn_w $mrdn_l 1 $apart
 set width [on_grid [expr {max([ring_x mlsw right] + $well, [ring_x rsk right]) + 0.6}]]
 
 # one n-well for the VDD devices, joined where neighbours abut; XMLS and XM2 keep the generator's
@@ -253,8 +253,8 @@ col $x_pdb [list m1 [gate_y mclu top]] [expr {$height - 0.35}]
 side_tie mrdp 1 right
 bus_at mrdp 0 [expr {[get mrdp y] + 0.01}]
 gate mrdp 0 0 {top bottom}
-set y_rdy [bus mrdn 1 top]
-bus mrdn 0 bottom
+set y_rdy [bus mrdn 1 top]   ;# the narrow detector: RDY at its middle, its source led to the ring
+side_tie mrdn 0 left
 gate mrdn 0 0 {top bottom}
 set x_rdy [column mrdp 0]
 wire m2 0.4 [column mrdn 1] $y_rdy $x_rdy $y_rdy
@@ -263,11 +263,10 @@ set x_q [expr {([ring_x mcl right] + [ring_x mrdn left]) / 2.0}]
 gate mcl 1 1 top $x_q
 gate mcl 0 0 bottom $x_q
 up m1 $x_q [gate_y mcl top] m2
-wire m2 0.4 $x_q [gate_y mcl top] $x_q $y_rdy
-wire m2 0.4 $x_q $y_rdy [column mrdn 1] $y_rdy
-set y_mrdns [expr {[get mrdn y] + [bus_dy $mrdn_w bottom]}]
-wire m2 0.4 [column mrdn 0] $y_mrdns [column mrdn 0] [ring_y mrdn bottom]
-up li [column mrdn 0] [ring_y mrdn bottom] m2
+set y_rdyq [expr {$y_rdy + 0.6}]   ;# over the PD strap that reaches XMCL's lower gate
+wire m2 0.4 $x_q [gate_y mcl top] $x_q $y_rdyq
+wire m2 0.4 $x_q $y_rdyq [column mrdn 1] $y_rdyq
+wire m2 0.4 [column mrdn 1] $y_rdyq [column mrdn 1] $y_rdy
 
 # TIA REPLICA: INPUT DEVICE AND SINK
 # XMNA/XMNB between a dummy finger each side (XMNDL, XMNDR); RT on the middle column
@@ -450,10 +449,11 @@ wire m2 0.4 $x_d2m [gate_y mir top] $x_d2 [gate_y mir top]
 col $x_d2 [list m2 [gate_y mir top] m2 $y_m2d]
 
 # NB: XMSK, XMDN, XMRDN, XMSINK and XMRDP, from the pin under XMSK
-set y_nbl [gate_y mrdn top]
+set y_nbl [expr {[gate_y mcl top] + 2.0}]   ;# clear of the row's straps
 gate msink 0 0 top
 up m1 [get mdn x] [gate_y mdn top] m2
 wire m2 0.4 [get mdn x] [gate_y mdn top] $x_nb [gate_y mdn top]
+wire m1 0.23 [get mrdn x] [gate_y mrdn top] [get mrdn x] $y_nbl   ;# the narrow detector's gate is lower
 up m1 [get mrdn x] $y_nbl m2
 wire m1 0.23 [get msink x] [gate_y msink top] [get msink x] $y_nbl   ;# the narrow sink's gate is lower
 up m1 [get msink x] $y_nbl m2

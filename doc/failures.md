@@ -219,6 +219,32 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   passives, 1.62 V, 85 C (`--corner ff --at vdd=1.62 --at temp=85`): Zt 70.1 dBOhm, bandwidth 445
   MHz, peaking 0.19 dB, wake 216.2 ns, margins 91.1 mV or more; its noise is the project row
   noise_crossing.
+- **Wake 425 ns at fast transistors, high passives, 1.98 V, -40 C.** No crossing run had paired
+  fast transistors with high passives (every corner pairs them with low ones). There the wake was
+  484.6, 425.4 and 379.2 ns at VTUNE 0.67, 0.9 and 1.13 V (`signoff sim signoff/crossing.toml wake
+  --corner ff_highrc_cold --samples 0`, every block extracted; row crossing_wake). Cause: the
+  bias-ready hold released VLSO at NB 0.47 to 0.56 V, about 60 % of its final value (lvt 4/0.5
+  detector). NB settles through its 30 kOhm filter for about 200 ns, and PG, which follows NB, with
+  it, so the replica's I_Y and TIA load lagged and its M2 ran above target with the sources already
+  off: VLSO wound up to 1.62 V, 0.69 V over its operating point, and came back at about 3 V/us,
+  since with the sources off the replica's M2 still carries about 65 % of its target against the
+  four NB pull-down units. Since the level-shift sink became lvt, VLS's operating point there lies
+  inside the sources' range, so the overshoot has to be undone. Fix: the detector's pull-down is a
+  regular-Vt 0.42/1 device, which trips at NB 0.66 to 0.72 V (0.09 to 0.2 V under its final value,
+  as NB's Vt tracks): 309.3, 277.2 and 250.4 ns at the crossing, the five corners' wake 280.5 ns at
+  the longest of 150 runs (362.8 before), the trim mismatch row 304.3 ns (383.3), rewake 265.9 ns
+  (`signoff sim signoff/gleam-link.toml wake rewake powerup --samples 30`). Not taken (scratch
+  runs, the schematic replica over the extracted blocks, 423.0 ns at the nominal VTUNE before): the
+  loop capacitor halved, 386.5 ns alone and 348.6 ns with the new detector against its 332.0 (the
+  fast up slew winds up faster); a 0.42/1.5 detector, 4 to 34 ns shorter with 7 to 16 mV less NB
+  margin. Layout: the narrow device put both drain and source buses at its middle (NB shorted to
+  PD, 12 DRC errors); the source is now led to the ring and the RDY strap runs over the PD strap
+  to XMCL's lower gate.
+- **M1 in triode at fast transistors, high passives, 1.98 V, 85 C.** Found with the run above
+  and not mended here (pending; `signoff sim signoff/crossing.toml wake --corner ff_highrc_cold
+  --samples 0 --at temp=85`): M1's margin is -35.8 to -6.4 mV over the trim range, with the
+  level-shift sources off and the replica loop at the end of its range; the same figure before
+  the detector changed.
 
 ## VTUNE trim range
 
