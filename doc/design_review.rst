@@ -248,3 +248,9 @@ The latest result of each is kept in the project's review table, Review status.
      - high
      - VPOST's sink cut to four half-width units; the level-shift sink lvt.
      - crossing configuration's rows
+   * - DR34
+     - Fast transistors, high passives, 1.98 V, -40 C was never run: VLS, released while the
+       bias settles, winds up; wake 485 ns.
+     - high
+     - The hold's detector regular-Vt and weak, releasing near NB's final value.
+     - crossing configuration's row crossing_wake

@@ -35,7 +35,8 @@ on its loop node. The main TIA's source gates take that node through 9 kOhm and 
 gate capacitance in gl_dcr, and the I_Y mirror line PG carries about 1.4 pF of gate capacitance to
 VDD, so that less of the replica's and the reference's noise reaches the input. In power-down VLS
 rests at VSS and both level-shift sources are switched off; at wake a level detector on NB releases
-VLS, and the replica's own excess current slews it up.
+VLS once NB is within 0.1 to 0.2 V of its final value, and the replica's own excess current slews
+it up.
 
 Light moves the main path off the replica's point, so gl_dcr compares TOUT with the replica's own
 TOUT (RT) and gives the light's current back to IIN through a light source of its own, driven by a
@@ -49,7 +50,7 @@ at the pattern's two levels, since ngspice's devices are silent in transient.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of 7d67a07 (`make test` draws every
+The figures come from one run of `.ci/run` on a clean clone of 655c21b (`make test` draws every
 block and the macro, then runs `signoff run` on `signoff/gleam-link.toml`, `signoff/crossing.toml`
 and `signoff/core.toml`); the tables are printed from that run's `build/signoff/` by `python3
 doc/table.py`. "transistors" means all six blocks as extracted from their drawn layout (capacitance
@@ -63,33 +64,33 @@ project's; the other limits are the specification's.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.35 | 73.13 | 72.26 | 69.95 | 70.58 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 634.49 | 531.08 | 600.59 | 590.55 | 658.03 |
-| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 682.06 |  |  |  |  |
-| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.17 | 0.193 | 0.413 | 0.156 | 0.18 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 89.53 | 72.30 | 88.43 | 97.73 | 88.81 |
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.09 | 73.33 | 72.07 | 69.70 | 70.27 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 639.63 | 542.71 | 606.86 | 587.41 | 659.18 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 681.8 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.169 | 0.193 | 0.409 | 0.152 | 0.179 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 89.59 | 72.33 | 88.48 | 97.84 | 88.88 |
 | Active power (mW) | <= 6.5 at tt | transistors | 5.84 |  |  |  |  |
-| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.056 |  |
-| Wake (ns), longest of 30 samples | <= 400 | transistors | 232.29 | 227.24 | 270.81 | 362.83 | 205.87 |
-| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.20 |  |  |  |
-| Output offset, sigma of 30 samples (mV) | reported | transistors | 11.51 |  |  |  |  |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0559 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 227.06 | 234.14 | 271.52 | 280.46 | 185.85 |
+| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.21 |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 11.13 |  |  |  |  |
 | Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | transistors | 78.44 | 75.42 | 72.75 | 86.07 | 83.24 |
-| Replica loop phase margin (deg) | >= 45 | transistors | 80.06 | 78.00 | 80.14 | 97.42 | 82.49 |
-| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.20 | 0 | 4.12 | 8.34 | 3.48 |
-| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 226.87 | 216.56 | 261.87 | 354.13 | 197.99 |
+| TIA loop phase margin (deg) | >= 45 | transistors | 78.46 | 75.43 | 72.77 | 86.09 | 83.26 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 80.06 | 78.01 | 80.14 | 97.41 | 82.50 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.21 | 0 | 4.13 | 8.36 | 3.48 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 215.22 | 223.4 | 259.52 | 265.92 | 139.19 |
 | Gyrator M1 saturation margin (mV) | >= 50 | transistors | 89.04 | 86.27 | 95.62 | 84.08 | 79.11 |
 | Post-amplifier saturation margin (mV) | >= 50 | transistors | 337.65 | 128.52 | 173.73 | 515.42 | 502.63 |
 | Buffer tail saturation margin (mV) | >= 50 | transistors | 216.38 | 317.87 | 149.96 | 110.31 | 295.71 |
-| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 111.06 |  |
-| Model bandwidth against the transistors (%) | <= 15 | model | 0.626 | 2.09 | 2.46 | 9.10 | 3.68 |
-| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 98.12 | 98.10 | 86.98 | 97.74 | 97.97 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 111.17 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 0.611 | 2.08 | 2.45 | 9.16 | 3.72 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 98.11 | 98.08 | 86.95 | 97.72 | 97.95 |
 | Buffer output pole with its load (MHz) | >= 1500 | model | 3501 | 3100 | 2867 | 3912 | 4365 |
 | Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 73.70 | 77.80 | 74.93 | 71.00 | 72.51 |
-| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 645.47 | 529.18 | 605.15 | 604.47 | 676.28 |
-| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.186 | 0.208 | 0.213 | 0.107 | 0.188 |
-| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 88.30 | 70.65 | 87.03 | 96.76 | 87.92 |
+| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 645.22 | 529.03 | 604.99 | 603.87 | 675.89 |
+| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.188 | 0.211 | 0.216 | 0.108 | 0.19 |
+| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 88.36 | 70.68 | 87.09 | 96.87 | 87.99 |
 | M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.521 | 0.221 | 0.507 | 0.706 | 0.535 |
 | Bit errors on 0 and 20 uA of ambient light, worst | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors on 50 uA of ambient light | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
@@ -99,16 +100,16 @@ project's; the other limits are the specification's.
 | Wake after 5 ns of PD with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
 | Start-up with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
 | Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 88.03 | 89.23 | 87.90 | 85.95 | 88.39 |
-| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 120.58 | 132.46 | 119.36 | 107.67 | 122.07 |
+| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 120.53 | 132.42 | 119.32 | 107.6 | 122 |
 | M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.52 | 43.76 | 60.10 | 55.60 | 47.07 |
 | Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 302.29 | 96.83 | 137.63 | 487.2 | 470.35 |
 | Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.17 | 283.16 | 120.05 | 89.01 | 269.43 |
-| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 111.56 |  |
-| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 236.53 | 232.86 | 271.71 | 341.35 | 209.15 |
-| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 383.26 |  |
+| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 111.67 |  |
+| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 234.32 | 239.01 | 275.8 | 272.81 | 198.42 |
+| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 304.29 |  |
 | Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.344 | 0.442 | 0.34 | 0.375 | 0.328 |
-| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.54 | 1.66 | 1.47 | 0.919 | 1.55 |
-| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.88 | 309.96 | 330.55 | 302.11 | 449.69 |
+| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.53 | 1.65 | 1.47 | 0.918 | 1.55 |
+| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.7 | 309.84 | 330.43 | 301.83 | 449.43 |
 
 | row | limit | on | figure |
 |---|---|---|---|
@@ -119,17 +120,22 @@ project's; the other limits are the specification's.
 | Worst hold slack, slow and fast, 5 % derate (ns) | >= 0 | routed, OpenSTA | 0.0735 |
 
 The rows "Input noise at ff, 1.62 V, 85 C" hold a crossing that the specification's ranges allow and
-no corner holds: fast transistors with low passives at 1.62 V and 85 C. Slow transistors with low
-passives at 1.62 V and 85 C is another, with a configuration of its own, `signoff/crossing.toml`:
-the specification's Zt, bandwidth, peaking and noise bounds at the nominal VTUNE and at both ends of
-the stated trim range, where its run ends SIGNOFF PASS.
+no corner holds: fast transistors with low passives at 1.62 V and 85 C. Two more have a
+configuration of their own, `signoff/crossing.toml`, at the nominal VTUNE and at both ends of the
+stated trim range: slow transistors with low passives at 1.62 V and 85 C, on the specification's
+Zt, bandwidth, peaking and noise bounds, and fast transistors with high passives at 1.98 V and
+-40 C, on its wake bound, 400 ns. Its run ends SIGNOFF PASS.
 
 | slow transistors, low passives, 1.62 V, 85 C | limit | on | VTUNE 0.67 V | VTUNE 0.9 V | VTUNE 1.13 V |
 |---|---|---|---|---|---|
 | Transimpedance at 1 MHz (dBOhm) | >= 66 | transistors | 70.10 | 69.18 | 68.16 |
-| -3 dB bandwidth (MHz) | >= 250 | transistors | 757.29 | 789.99 | 810.82 |
-| Peaking (dB) | <= 1.5 | transistors | 0.177 | 0.14 | 0.109 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 108.66 | 110.54 | 113.08 |
+| -3 dB bandwidth (MHz) | >= 250 | transistors | 756.98 | 789.65 | 810.51 |
+| Peaking (dB) | <= 1.5 | transistors | 0.179 | 0.141 | 0.11 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 108.76 | 110.64 | 113.2 |
+
+| fast transistors, high passives, 1.98 V, -40 C | limit | on | VTUNE 0.67 V | VTUNE 0.9 V | VTUNE 1.13 V |
+|---|---|---|---|---|---|
+| Wake-up, PD low to 2 % of the dark final value (ns) | <= 400 | transistors | 309.32 | 277.2 | 250.41 |
 
 The rows not met (M2 at the 1 level at ss, the wake, rewake and start-up with 50 uA of ambient
 light, M1's margin at VTUNE 0.6 V) are on the pending list with their attempts; the datasheet states
@@ -137,7 +143,10 @@ the trim range that holds, 0.67 to 1.13 V. The other two crossings were run once
 every block drawn (Design failures, Crossings), and every figure holds there at the nominal VTUNE:
 at slow transistors with low passives, 1.62 V and -40 C the post-amplifier keeps 115.3 mV of
 saturation margin, Zt is 74.4 dBOhm and the noise 80.9 nA; at slow transistors, high passives, 1.98
-V and -40 C the margins are 82.4 mV or more, Zt is 74.5 dBOhm and the noise 73.6 nA. The datasheet
+V and -40 C the margins are 82.4 mV or more, Zt is 74.5 dBOhm and the noise 73.6 nA. At fast
+transistors with high passives, 1.98 V and 85 C, run once outside CI, M1 leaves saturation (margin
+-21.9 mV at the nominal VTUNE; pending) while Zt, bandwidth, peaking, noise and the wake hold
+(datasheet, Not covered). The datasheet
 adds the model's own figures at each corner (TIA f0 and Q, the gyrator's zero and shelf, the dark
 level and an offset estimate).
 
@@ -160,18 +169,18 @@ as a leaf of its own (m3 stubs onto the blocks' ports, m4 tracks, rails), so tha
 on extracted leaves and extracted wiring; it adds the macro's pins and writes its LEF abstract
 (`build/layout/gl_rx.lef`). The split of the first core script into gl_tia.tcl and gl_postamp.tcl
 left their GDS unchanged (a KLayout XOR of every layer and of the labels against the old
-script's). From the kind-analog run (`signoff run signoff/core.toml` in the CI run of 7d67a07):
+script's). From the kind-analog run (`signoff run signoff/core.toml` in the CI run of 655c21b):
 
 | cell | size (um) | area (um2) | LVS (netgen) | extracted wiring (fF) | its own row, five corners |
 |---|---|---|---|---|---|
 | gl_tia | 34.55 x 35.45 | 1224 | 60 devices, 10 ports | 174.7 | Zt into the post-amplifier 71.48 to 74.49 dBOhm (>= 66) |
 | gl_postamp | 33.01 x 35.66 | 1177 | 48 devices, 9 ports | 174.3 | gain at 1 MHz 1.01 to 1.32 (>= 0.8) |
-| gl_replica | 74.73 x 90.83 | 6788 | 183 devices, 10 ports | 571.2 | M2's current 1.37 to 1.72 NB units (1.2 to 2.0) |
+| gl_replica | 74.73 x 90.83 | 6788 | 183 devices, 10 ports | 571.1 | M2's current 1.37 to 1.72 NB units (1.2 to 2.0) |
 | gl_dcr | 65.90 x 47.04 | 3100 | 73 devices, 12 ports | 445.4 | light source on 20 uA of light 6.34 to 10.21 uA (>= 5) |
 | gl_bias | 49.91 x 45.99 | 2296 | 112 devices, 6 ports | 301.6 | NB unit 12.63 to 30.60 uA (11 to 34) |
 | gl_buffer | 34.54 x 23.59 | 815 | 7 devices, 7 ports | 94.5 | gain at 1 MHz into 200 fF 0.842 to 0.867 (>= 0.8) |
 | gl_wires | 188.99 x 169.87 | (the macro's outline) | not run by the sign-off: no device (pending, 'tool:'); `layout/check.sh` stands in | 383.7 | none |
-| gl_rx | 188.99 x 169.87 | 32104 | 483 devices, 6 ports | 2081 (flat) | Zt at 1 MHz of the extracted macro 70.44 to 75.10 dBOhm (>= 66) |
+| gl_rx | 188.99 x 169.87 | 32104 | 483 devices, 6 ports | 2080 (flat) | Zt at 1 MHz of the extracted macro 70.44 to 75.10 dBOhm (>= 66) |
 
 Every cell has no violation in the kit's KLayout deck and Magic's full rules; the LEF check
 passes (6 pins, no metal outside a PIN or OBS). The macro's pins: VSS (m2) on the left edge,
@@ -240,7 +249,8 @@ the sky130A kit under `$PDK_ROOT`. `make draw` draws the six blocks, the wiring 
 with its LEF first; then `signoff run signoff/gleam-link.toml` runs every bench at the five corners
 and with mismatch on the extracted blocks and wiring, holds each figure to its limit, and plants the
 faults under `tests/faults/`; `signoff run signoff/crossing.toml` runs the ac and noise benches at
-slow transistors with low passives, 1.62 V and 85 C; and `signoff run signoff/core.toml` checks
+slow transistors with low passives, 1.62 V and 85 C, and the wake bench at fast transistors with
+high passives, 1.98 V and -40 C; and `signoff run signoff/core.toml` checks
 every drawn cell and the macro (DRC in the kit's KLayout deck and Magic's full rules, LVS,
 extraction, the macro's LEF), runs each block's own row and the macro's, prints their areas, and
 plants the two layout faults. The last line of each run is its verdict, and only SIGNOFF PASS is
@@ -248,7 +258,6 @@ signed off. In CI the crossing's run ends SIGNOFF PASS and the other two SIGNOFF
 that fails is on the pending list, with its figure and the attempts made (the light loop's M2 row at
 ss and lit wakes, M1's margin at VTUNE 0.6 V) or, for gl_wires' LVS, with a 'tool:' reason and the
 check that stands in. CI then prints that list, which also holds the project's own open items (the
-noise margin to 110 nA, the light loop's dark margin). The CI run of 7d67a07 took 72 minutes (55 for
-gleam-link's rows, 15 for its faults), past the 30 that CI aims at and the 23 of the CI run of
-01ba23b; on that machine one bench took as long on the revision before (the sim bench at tt,
-3 minutes on either), so the difference lies in the machine, not in the change.
+noise margin to 110 nA, the light loop's dark margin, M1's margin at fast transistors with high
+passives, 1.98 V and 85 C). The CI run of 655c21b took 30 minutes (23 for
+gleam-link's rows, 5 for its faults), within the 30 that CI aims at.

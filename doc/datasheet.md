@@ -9,7 +9,9 @@ the response where the TIA starts to roll off), and a low-threshold source follo
 beta-multiplier bias with a gated start-up feeds every block, and a replica loop (a quarter-size
 copy of the TIA's DC path and of the post-amplifier) sets a bidirectional level shift at IIN so
 that the post-amplifier's operating point holds over process, supply and temperature. PD powers
-every branch down between bursts; the receiver wakes within 400 ns. A small synchronous
+every branch down between bursts; the receiver wakes within 400 ns: 280.5 ns at the longest of
+150 mismatch runs at the five corners, and 309.3 ns at fast transistors with high passives, 1.98 V
+and -40 C (VTUNE 0.67 V). A small synchronous
 sequencer, gl_seq, raises READY a set number of clock cycles after PD falls.
 
 Light pulls current out of IIN (photodiode cathode at IIN, anode at VSS): TOUT rises, and VPOST
@@ -39,7 +41,7 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; one ground |
 | IIN | analog in | photodiode cathode; DC set inside, 0.74 (ff) to 0.86 V (ss) (the model bench's .op of the receiver at the five corners, CI run of 7d67a07) |
-| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.355 to 0.441 V at the five corners (model bench, the dark level from the .op, CI run of 7d67a07); falls with light |
+| OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.355 to 0.441 V at the five corners (model bench, the dark level from the .op, CI run of 655c21b); falls with light |
 | PD | digital in | high powers every branch down (0.056 uA at ff, 1.98 V, 85 C), low wakes |
 | VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V; trim range 0.67 to 1.13 V (below) |
 | gl_seq CLK | digital in | the bench clock; timed at 100 MHz (10 ns) through the flow |
@@ -54,7 +56,7 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 |---|---|
 | supply VDD | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
-| process corners judged | tt (1.8 V, 27 C); ss (1.62 V, -40 C, resistors and capacitors high); ss_hot (1.62 V, 85 C, high); ff (1.98 V, 85 C, low); ff_cold (1.98 V, -40 C, low); and for Zt, bandwidth, peaking and noise ss_lowrc_hot (ss transistors, 1.62 V, 85 C, low) |
+| process corners judged | tt (1.8 V, 27 C); ss (1.62 V, -40 C, resistors and capacitors high); ss_hot (1.62 V, 85 C, high); ff (1.98 V, 85 C, low); ff_cold (1.98 V, -40 C, low); and for Zt, bandwidth, peaking and noise ss_lowrc_hot (ss transistors, 1.62 V, 85 C, low), for the wake ff_highrc_cold (ff transistors, 1.98 V, -40 C, high) |
 | photodiode (bench model) | current source with 0.5 pF, through 50 Ohm, 200 ps edges |
 | load at OUT | 200 fF next stage (the macro's own wiring to its OUT pin is extracted, about 7 fF) |
 | VTUNE | 0.9 V nominal; 0.67 to 1.13 V trim range |
@@ -63,7 +65,7 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 
 ## Results
 
-From one run of `.ci/run` on a clean clone of 7d67a07 (`make test`: pytest, the drawn blocks and
+From one run of `.ci/run` on a clean clone of 655c21b (`make test`: pytest, the drawn blocks and
 macro, then `signoff run` on `signoff/gleam-link.toml`, SIGNOFF OPEN with only pending rows
 failing, `signoff/crossing.toml`, SIGNOFF PASS, and `signoff/core.toml`, SIGNOFF OPEN with only
 gl_wires' LVS, a pending tool item, failing), the five tables below are the output of `python3
@@ -71,33 +73,33 @@ doc/table.py` on that run's `build/signoff/`.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.35 | 73.13 | 72.26 | 69.95 | 70.58 |
-| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 634.49 | 531.08 | 600.59 | 590.55 | 658.03 |
-| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 682.06 |  |  |  |  |
-| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.17 | 0.193 | 0.413 | 0.156 | 0.18 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 89.53 | 72.30 | 88.43 | 97.73 | 88.81 |
+| Transimpedance at 1 MHz (dBOhm), lowest of 30 samples | >= 66 | transistors | 71.09 | 73.33 | 72.07 | 69.70 | 70.27 |
+| -3 dB bandwidth (MHz), lowest of 30 samples | >= 250 | transistors | 639.63 | 542.71 | 606.86 | 587.41 | 659.18 |
+| -3 dB bandwidth at typical (MHz), stretch | >= 350 | transistors | 681.8 |  |  |  |  |
+| Peaking (dB), highest of 30 samples | <= 1.5 | transistors | 0.169 | 0.193 | 0.409 | 0.152 | 0.179 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 89.59 | 72.33 | 88.48 | 97.84 | 88.88 |
 | Active power (mW) | <= 6.5 at tt | transistors | 5.84 |  |  |  |  |
-| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.056 |  |
-| Wake (ns), longest of 30 samples | <= 400 | transistors | 232.29 | 227.24 | 270.81 | 362.83 | 205.87 |
-| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.20 |  |  |  |
-| Output offset, sigma of 30 samples (mV) | reported | transistors | 11.51 |  |  |  |  |
+| Power-down current (uA) | <= 5 at ff | transistors |  |  |  | 0.0559 |  |
+| Wake (ns), longest of 30 samples | <= 400 | transistors | 227.06 | 234.14 | 271.52 | 280.46 | 185.85 |
+| VPOST, dark (V), lowest of 30 samples | >= 0.9 at ss | transistors |  | 1.21 |  |  |  |
+| Output offset, sigma of 30 samples (mV) | reported | transistors | 11.13 |  |  |  |  |
 | Bit errors, PRBS7 400 Mb/s | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors, 30 samples | 0 at tt | transistors | 0 |  |  |  |  |
-| TIA loop phase margin (deg) | >= 45 | transistors | 78.44 | 75.42 | 72.75 | 86.07 | 83.24 |
-| Replica loop phase margin (deg) | >= 45 | transistors | 80.06 | 78.00 | 80.14 | 97.42 | 82.49 |
-| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.20 | 0 | 4.12 | 8.34 | 3.48 |
-| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 226.87 | 216.56 | 261.87 | 354.13 | 197.99 |
+| TIA loop phase margin (deg) | >= 45 | transistors | 78.46 | 75.43 | 72.77 | 86.09 | 83.26 |
+| Replica loop phase margin (deg) | >= 45 | transistors | 80.06 | 78.01 | 80.14 | 97.41 | 82.50 |
+| Start-up after the supply ramp (ns) | <= 400 | transistors | 5.21 | 0 | 4.13 | 8.36 | 3.48 |
+| Wake after PD high 5, 40 or 150 ns (ns), longest | <= 400 | transistors | 215.22 | 223.4 | 259.52 | 265.92 | 139.19 |
 | Gyrator M1 saturation margin (mV) | >= 50 | transistors | 89.04 | 86.27 | 95.62 | 84.08 | 79.11 |
 | Post-amplifier saturation margin (mV) | >= 50 | transistors | 337.65 | 128.52 | 173.73 | 515.42 | 502.63 |
 | Buffer tail saturation margin (mV) | >= 50 | transistors | 216.38 | 317.87 | 149.96 | 110.31 | 295.71 |
-| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 111.06 |  |
-| Model bandwidth against the transistors (%) | <= 15 | model | 0.626 | 2.09 | 2.46 | 9.10 | 3.68 |
-| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 98.12 | 98.10 | 86.98 | 97.74 | 97.97 |
+| Input noise at ff, 1.62 V, 85 C (nA rms) | <= 120 | transistors |  |  |  | 111.17 |  |
+| Model bandwidth against the transistors (%) | <= 15 | model | 0.611 | 2.08 | 2.45 | 9.16 | 3.72 |
+| Model eye opening, PRBS7 400 Mb/s, 10 uA pp (%), stretch | >= 60 | model | 98.11 | 98.08 | 86.95 | 97.72 | 97.95 |
 | Buffer output pole with its load (MHz) | >= 1500 | model | 3501 | 3100 | 2867 | 3912 | 4365 |
 | Transimpedance at 1 MHz on 5 uA, the pattern's mean (dBOhm) | >= 66 | transistors | 73.70 | 77.80 | 74.93 | 71.00 | 72.51 |
-| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 645.47 | 529.18 | 605.15 | 604.47 | 676.28 |
-| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.186 | 0.208 | 0.213 | 0.107 | 0.188 |
-| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 88.30 | 70.65 | 87.03 | 96.76 | 87.92 |
+| -3 dB bandwidth on 5 uA (MHz) | >= 250 | transistors | 645.22 | 529.03 | 604.99 | 603.87 | 675.89 |
+| Peaking on 5 uA (dB) | <= 1.5 | transistors | 0.188 | 0.211 | 0.216 | 0.108 | 0.19 |
+| Input noise to 250 MHz on 5 uA (nA rms) | <= 120 | transistors | 88.36 | 70.68 | 87.09 | 96.87 | 87.99 |
 | M2 at the 1 level over its dark current | >= 0.5 | transistors | 0.521 | 0.221 | 0.507 | 0.706 | 0.535 |
 | Bit errors on 0 and 20 uA of ambient light, worst | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
 | Bit errors on 50 uA of ambient light | 0 | transistors | 0 | 0 | 0 | 0 | 0 |
@@ -107,16 +109,16 @@ doc/table.py` on that run's `build/signoff/`.
 | Wake after 5 ns of PD with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
 | Start-up with 50 uA (ns) | <= 400 | transistors | none | none | none | none | none |
 | Light loop phase margin, slow mode, 20 and 50 uA (deg) | >= 45 | transistors | 88.03 | 89.23 | 87.90 | 85.95 | 88.39 |
-| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 120.58 | 132.46 | 119.36 | 107.67 | 122.07 |
+| Light loop phase margin, fast mode, 50 uA (deg) | >= 45 | transistors | 120.53 | 132.42 | 119.32 | 107.6 | 122 |
 | M1 margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 55.52 | 43.76 | 60.10 | 55.60 | 47.07 |
 | Post-amplifier margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 302.29 | 96.83 | 137.63 | 487.2 | 470.35 |
 | Buffer tail margin at VTUNE 0.6, 0.67, 1.13, 1.2 V, lowest (mV) | >= 50 | transistors | 188.17 | 283.16 | 120.05 | 89.01 | 269.43 |
-| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 111.56 |  |
-| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 236.53 | 232.86 | 271.71 | 341.35 | 209.15 |
-| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 383.26 |  |
+| Input noise at ff, 1.62 V, 85 C, VTUNE 0.6 and 1.2 V (nA rms) | <= 120 | transistors |  |  |  | 111.67 |  |
+| Wake at VTUNE 0.6 and 1.2 V, longest (ns) | <= 400 | transistors | 234.32 | 239.01 | 275.8 | 272.81 | 198.42 |
+| Wake at ff, VTUNE 0.6 V, longest of 30 samples (ns) | <= 400 | transistors |  |  |  | 304.29 |  |
 | Supply gain OUT/VDD at 1 MHz | reported | transistors | 0.344 | 0.442 | 0.34 | 0.375 | 0.328 |
-| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.54 | 1.66 | 1.47 | 0.919 | 1.55 |
-| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.88 | 309.96 | 330.55 | 302.11 | 449.69 |
+| Supply gain OUT/VDD at 100 MHz | reported | transistors | 1.53 | 1.65 | 1.47 | 0.918 | 1.55 |
+| Supply ripple at the input, 100 MHz (nA per mV) | reported | transistors | 393.7 | 309.84 | 330.43 | 301.83 | 449.43 |
 
 | row | limit | on | figure |
 |---|---|---|---|
@@ -129,19 +131,23 @@ doc/table.py` on that run's `build/signoff/`.
 | slow transistors, low passives, 1.62 V, 85 C | limit | on | VTUNE 0.67 V | VTUNE 0.9 V | VTUNE 1.13 V |
 |---|---|---|---|---|---|
 | Transimpedance at 1 MHz (dBOhm) | >= 66 | transistors | 70.10 | 69.18 | 68.16 |
-| -3 dB bandwidth (MHz) | >= 250 | transistors | 757.29 | 789.99 | 810.82 |
-| Peaking (dB) | <= 1.5 | transistors | 0.177 | 0.14 | 0.109 |
-| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 108.66 | 110.54 | 113.08 |
+| -3 dB bandwidth (MHz) | >= 250 | transistors | 756.98 | 789.65 | 810.51 |
+| Peaking (dB) | <= 1.5 | transistors | 0.179 | 0.141 | 0.11 |
+| Input noise to 250 MHz (nA rms) | <= 120 | transistors | 108.76 | 110.64 | 113.2 |
+
+| fast transistors, high passives, 1.98 V, -40 C | limit | on | VTUNE 0.67 V | VTUNE 0.9 V | VTUNE 1.13 V |
+|---|---|---|---|---|---|
+| Wake-up, PD low to 2 % of the dark final value (ns) | <= 400 | transistors | 309.32 | 277.2 | 250.41 |
 
 | model figure | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|
-| Model bandwidth (MHz) | 677.79 | 578.06 | 627.9 | 662.89 | 721.63 |
-| Transistors' bandwidth, same run (MHz) | 682.06 | 590.39 | 643.74 | 607.58 | 695.99 |
-| Model peaking (dB) | 0.345 | 0.404 | 0.968 | 0 | 0 |
-| Transistors' peaking, same run (dB) | 0.15 | 0.144 | 0.305 | 0.0922 | 0.159 |
-| Model input noise to 250 MHz (nA rms) | 88.04 | 71.80 | 85.27 | 94.96 | 88.47 |
-| Transistors' input noise, same run (nA rms) | 89.54 | 72.31 | 88.44 | 97.74 | 88.82 |
-| Model eye opening less 7 sigma of noise a side (%) | 73.26 | 79.62 | 65.53 | 70.07 | 73.73 |
+| Model bandwidth (MHz) | 677.63 | 577.96 | 627.77 | 662.59 | 721.41 |
+| Transistors' bandwidth, same run (MHz) | 681.8 | 590.22 | 643.56 | 606.97 | 695.55 |
+| Model peaking (dB) | 0.341 | 0.401 | 0.964 | 0 | 0 |
+| Transistors' peaking, same run (dB) | 0.152 | 0.146 | 0.299 | 0.0932 | 0.16 |
+| Model input noise to 250 MHz (nA rms) | 88.08 | 71.82 | 85.30 | 95.02 | 88.51 |
+| Transistors' input noise, same run (nA rms) | 89.60 | 72.34 | 88.49 | 97.86 | 88.89 |
+| Model eye opening less 7 sigma of noise a side (%) | 73.24 | 79.60 | 65.51 | 70.05 | 73.71 |
 | TIA f0 (MHz) | 598.22 | 532.85 | 523.32 | 689.25 | 715.53 |
 | TIA Q | 0.712 | 0.754 | 0.801 | 0.595 | 0.64 |
 | Gyrator zero (MHz) | 374.79 | 301 | 310.56 | 474.81 | 473.62 |
@@ -159,8 +165,8 @@ doc/table.py` on that run's `build/signoff/`.
 | gl_buffer | 814.97 | gain at 1 MHz into 200 fF 0.842 to 0.867 |
 | gl_rx | 32104 | Zt at 1 MHz of the extracted macro, dBOhm 70.44 to 75.10 |
 
-The first table's rows are the specification's and the project's sign-off rows, the third the
-crossing's configuration. "transistors" means all six blocks extracted from their drawn layout
+The first table's rows are the specification's and the project's sign-off rows, the third and
+fourth the crossings' configuration. "transistors" means all six blocks extracted from their drawn layout
 (capacitance only) with the wiring between them extracted from gl_wires, under the top gl_rx's
 schematic (values.csv calls that netlist "configured"); "model" means the Python model fitted at
 that corner from block runs of the same netlists; rows with 30 mismatch samples give the worst
@@ -169,10 +175,10 @@ sample at each corner, and a row with several points (VTUNE ends, light levels) 
 |model - transistors| / transistors against the whole receiver's own AC run at the same corner, in
 the same bench. Input noise is integrated from 10 kHz to 250 MHz. The rows "Input noise at ff,
 1.62 V, 85 C" hold a crossing that the specification's ranges allow and no corner holds (fast
-transistors with low passives at 1.62 V and 85 C), and the third table another (slow transistors
-with low passives at 1.62 V and 85 C), at the nominal VTUNE and both ends of the stated trim
-range. The rows not met are on the pending list with their attempts (section Light, trim and
-supply).
+transistors with low passives at 1.62 V and 85 C), and the third and fourth tables two more (slow
+transistors with low passives at 1.62 V and 85 C; fast transistors with high passives at 1.98 V and
+-40 C, for the wake), at the nominal VTUNE and both ends of the stated trim range. The rows not
+met are on the pending list with their attempts (section Light, trim and supply).
 
 ## Curves
 
@@ -183,30 +189,30 @@ and the wiring extracted, except the model eye (`make eye CORNER=tt`) and the la
 
 Transimpedance from the photodiode model's current to OUT at three VTUNE settings (`signoff sim
 signoff/gleam-link.toml ac --corner tt --samples 0 --at vtune_nom=V`): 73.4 dBOhm, 629 MHz and
-0.19 dB of peaking at 0.6 V; 72.4 dBOhm, 682 MHz, 0.15 dB at 0.9 V; 71.3 dBOhm, 733 MHz,
-0.11 dB at 1.2 V (0.6 and 1.2 V lie just outside the stated trim range). A higher VTUNE gives the gyrator more current: less low-frequency gain, more
+0.20 dB of peaking at 0.6 V; 72.4 dBOhm, 682 MHz, 0.15 dB at 0.9 V; 71.3 dBOhm, 733 MHz,
+0.12 dB at 1.2 V (0.6 and 1.2 V lie just outside the stated trim range). A higher VTUNE gives the gyrator more current: less low-frequency gain, more
 bandwidth.
 
 ![Input-referred noise current density](img/noise.png)
 
 Input-referred noise current density (`signoff sim signoff/gleam-link.toml noise --corner tt
---samples 0`): 89.5 nA rms from 10 kHz to 250 MHz at tt.
+--samples 0`): 89.6 nA rms from 10 kHz to 250 MHz at tt.
 
 ![Wake from power-down](img/wake.png)
 
 Wake (`signoff sim signoff/gleam-link.toml wake --corner tt --samples 0`): PD falls at 200 ns;
-the bias starts in 85 ns and OUT enters its 2 % band 227 ns after PD falls at tt.
+the bias starts in 81 ns and OUT enters its 2 % band 218 ns after PD falls at tt.
 
 ![Transistor eye](img/eye.png)
 
 The whole receiver on PRBS7 at 400 Mb/s, 10 uA pp (`signoff sim signoff/gleam-link.toml sim
 --corner tt --samples 0`): no bit error, an inner eye of 43.1 mV at the best phase, 28.5 mV
-after 14 sigma of OUT's noise (sigma 1.05 mV, an estimate from .noise at the pattern's two levels).
+after 14 sigma of OUT's noise (sigma 1.04 mV, an estimate from .noise at the pattern's two levels).
 
 ![Model eye](img/model_eye.png)
 
 The same pattern through the model (`make eye CORNER=tt`, the model bench at tt): vertical
-opening 98.1 %, 73.3 % with seven sigma of the model's output noise (0.70 mV) taken off each edge.
+opening 98.1 %, 73.2 % with seven sigma of the model's output noise (0.70 mV) taken off each edge.
 
 ![The macro](../layout/gl_rx.png)
 
@@ -230,15 +236,15 @@ the six pins, everything else an obstruction on each layer up to met4); neither 
 
 ## Light, trim and supply
 
-The figures in this section come from the CI run of 7d67a07 (`.ci/run` on a clean clone, every
+The figures in this section come from the CI run of 655c21b (`.ci/run` on a clean clone, every
 block and the wiring extracted), its values.csv and its bench logs.
 
 **Ambient light.** gl_dcr gives the light's DC current back to IIN above a dead zone: on 20 uA of
 light it returns 6.3 (ff) to 10.2 uA (ss_hot) (the block row dcr_source), so it rests off below
 about 10 to 14 uA, in the dark and at the pattern's own mean, and the dark rows do not depend on
 it. On 0, 20 and 50 uA of ambient light the link (PRBS7, 400 Mb/s, 10 uA pp) counts no error at
-any corner, with eye margins (the eye less 14 sigma) of 20.0 (ff) to 69.5 mV (ss); on 50 uA it
-counts none in 30 mismatch samples at tt; at 100 uA pp it counts none, with margins of 344 mV or
+any corner, with eye margins (the eye less 14 sigma) of 20.0 (ff) to 69.3 mV (ss); on 50 uA it
+counts none in 30 mismatch samples at tt; at 100 uA pp it counts none, with margins of 342 mV or
 more. Before gl_dcr, OUT reached VSS at 25 uA
 (ss) to 50 uA (ff) of ambient light.
 
@@ -246,10 +252,10 @@ more. Before gl_dcr, OUT reached VSS at 25 uA
 |---|---|---|---|---|---|
 | light loop crossing, slow mode, 20 / 50 uA (kHz) | 21 / 34 | 11 / 21 | 15 / 22 | 19 / 59 | 18 / 36 |
 | light loop phase margin, slow mode, 50 uA (deg) | 88.0 | 89.2 | 87.9 | 85.9 | 88.4 |
-| light loop crossing and margin, fast mode, 50 uA (MHz, deg) | 8.9, 121 | 6.7, 132 | 6.7, 119 | 9.6, 108 | 12.2, 122 |
+| light loop crossing and margin, fast mode, 50 uA (MHz, deg) | 8.9, 121 | 6.8, 132 | 6.7, 119 | 9.6, 108 | 12.2, 122 |
 | Zt at 1 MHz on 5 uA, the pattern's mean (dBOhm) | 73.70 | 77.80 | 74.93 | 71.00 | 72.51 |
 | bandwidth on 5 uA (MHz) | 645 | 529 | 605 | 604 | 676 |
-| input noise to 250 MHz on 5 uA (nA rms) | 88.3 | 70.7 | 87.0 | 96.8 | 87.9 |
+| input noise to 250 MHz on 5 uA (nA rms) | 88.4 | 70.7 | 87.1 | 96.9 | 88.0 |
 | M2's current at the 1 level over its dark current | 0.521 | 0.221 | 0.507 | 0.706 | 0.535 |
 
 The slow mode's crossing is the signal path's low corner, under 100 kHz at every corner, so Zt at
@@ -266,11 +272,12 @@ beyond those runs, so COUNT below holds for a dark wake only.
 0.9 V and bounded by M1's saturation margin at its low end: at 0.67 V M1 keeps 52.2 mV at ss, and
 at 0.6 V 43.8 mV (ss) and 47.1 mV (ff_cold) against the project's 50. The post-amplifier keeps
 99.8 mV at ss and 1.13 V (96.8 mV at 1.2 V) and the buffer tail 93.7 mV or more at 0.67 V (89.0 mV
-at 0.6 V, ff). The noise at fast transistors, low passives, 1.62 V and 85 C is 110.5 nA at 0.6 V
-and 111.6 nA at 1.2 V, and at slow transistors with low passives, 1.62 V and 85 C 108.7 nA at
-0.67 V and 113.1 nA at 1.13 V. The wake at 0.6 and 1.2 V is 341.3 ns at the longest (ff, 0.6 V),
-and 383.3 ns at the longest of 30 mismatch samples there; at 0.67 V it is 356.4 ns at ff (a
-nominal run; no mismatch samples were run at 0.67 V).
+at 0.6 V, ff). The noise at fast transistors, low passives, 1.62 V and 85 C is 110.6 nA at 0.6 V
+and 111.7 nA at 1.2 V, and at slow transistors with low passives, 1.62 V and 85 C 108.8 nA at
+0.67 V and 113.2 nA at 1.13 V. The wake at 0.6 and 1.2 V is 275.8 ns at the longest (ss_hot, 0.6 V),
+and 304.3 ns at the longest of 30 mismatch samples at ff and 0.6 V; at 0.67 V it is 273.3 ns at
+ss_hot (a nominal run; no mismatch samples were run at 0.67 V), and 309.3 ns at fast transistors
+with high passives, 1.98 V and -40 C.
 
 **Decision margin.** A bit is counted wrong when its sample lies within 7 sigma of the slicing
 level, sigma being OUT's rms noise from .noise runs at the pattern's 0 and 1 levels (the larger),
@@ -283,8 +290,8 @@ bound):
 | figure | tt | ss | ss_hot | ff | ff_cold |
 |---|---|---|---|---|---|
 | OUT/VDD at 1 MHz | 0.344 | 0.442 | 0.340 | 0.375 | 0.328 |
-| OUT/VDD at 100 MHz | 1.54 | 1.66 | 1.47 | 0.919 | 1.55 |
-| input-referred at 100 MHz (nA per mV) | 394 | 310 | 331 | 302 | 450 |
+| OUT/VDD at 100 MHz | 1.53 | 1.65 | 1.47 | 0.918 | 1.55 |
+| input-referred at 100 MHz (nA per mV) | 394 | 310 | 330 | 302 | 449 |
 
 ## Setting COUNT
 
@@ -294,27 +301,28 @@ as soon as PD or POR rises. For OUT to be valid when READY rises:
 
     COUNT >= ceil(t_wake / T_CLK) - 2
 
-With the longest wake measured, 383.3 ns (the worst of 30 mismatch samples at ff and VTUNE
-0.6 V, in the CI run above; the dark wake row's worst of 150 runs is 362.8 ns, ff), and
-with the specification's bound of 400 ns for margin:
+With the longest wake measured, 309.3 ns (fast transistors with high passives, 1.98 V, -40 C and
+VTUNE 0.67 V, a nominal run in the CI run above; the dark wake row's worst of 150 runs is 280.5 ns,
+ff, and the worst of 30 mismatch samples at ff and VTUNE 0.6 V 304.3 ns), and with the
+specification's bound of 400 ns for margin:
 
-| CLK | T_CLK | COUNT from 383.3 ns | COUNT from 400 ns |
+| CLK | T_CLK | COUNT from 309.3 ns | COUNT from 400 ns |
 |---|---|---|---|
-| 100 MHz | 10 ns | 37 | 38 |
-| 50 MHz | 20 ns | 18 | 18 |
-| 32 MHz | 31.25 ns | 11 | 11 |
-| 16 MHz | 62.5 ns | 5 | 5 |
-| 8 MHz | 125 ns | 2 | 2 |
+| 100 MHz | 10 ns | 29 | 38 |
+| 50 MHz | 20 ns | 14 | 18 |
+| 32 MHz | 31.25 ns | 8 | 11 |
+| 16 MHz | 62.5 ns | 3 | 5 |
+| 8 MHz | 125 ns | 1 | 2 |
 
 The sequencer's bench (`make seq`) runs with 100 MHz and COUNT 34 around a wake model of
 354.6 ns, the longest wake before the trim range was judged, and fails with COUNT 33 (a check run
-once outside CI); it has not been rerun around 383.3 ns. The counter saturates at 255,
+once outside CI); it has not been rerun around 309.3 ns. The counter saturates at 255,
 so COUNT up to 255 (2.57 us at 100 MHz) holds READY high for as long as PD stays low.
 
 ## Power-up
 
 With PD held low through a supply ramp of 0 to VDD in 10 us, OUT is within 2 % of its dark level
-at most 8.3 ns after the ramp ends (startup row, ff, CI run of 7d67a07). gl_seq's READY needs POR (or PD) high while
+at most 8.4 ns after the ramp ends (startup row, ff, CI run of 655c21b). gl_seq's READY needs POR (or PD) high while
 the supply comes up; it then rises COUNT + 3 edges after both are low.
 
 ## Not covered
@@ -322,18 +330,29 @@ the supply comes up; it then rises COUNT + 3 edges after both are low.
 - The gyrator's own M1-M2 loop has no loop-gain figure; the extraction is capacitance only, so
   the post-amplifier's gate resistance (a pole near 2.5 GHz by hand) is not simulated.
 - The model: its noise takes gamma = 1 for the TIA's short devices, unfitted; its offset is an
-  estimate from two devices' threshold mismatch (3.7 mV against 11.5 mV over 30 transistor
-  samples at tt); its peaking reads 0.35, 0.40 and 0.97 dB at tt, ss and ss_hot where the
-  transistors show 0.15, 0.14 and 0.31 dB, and none at ff and ff_cold (0.09 and 0.16 dB).
+  estimate from two devices' threshold mismatch (3.7 mV against 11.1 mV over 30 transistor
+  samples at tt); its peaking reads 0.34, 0.40 and 0.96 dB at tt, ss and ss_hot where the
+  transistors show 0.15, 0.15 and 0.30 dB, and none at ff and ff_cold (0.09 and 0.16 dB).
 - VTUNE's pin current reads 0 nA: the kit's models carry no gate leakage.
 - The plan's noise margin, 110 nA at every corner, the crossings and both VTUNE ends, is not met:
-  111.1 nA at fast transistors, low passives, 1.62 V and 85 C (111.6 nA at VTUNE 1.2 V) and 108.7
-  to 113.1 nA at slow transistors, low passives, 1.62 V and 85 C; 97.7 nA at ff (three attempts
+  111.2 nA at fast transistors, low passives, 1.62 V and 85 C (111.7 nA at VTUNE 1.2 V) and 108.8
+  to 113.2 nA at slow transistors, low passives, 1.62 V and 85 C; 97.8 nA at ff (three attempts
   in Design failures, Light). The rows hold the specification's 120 nA.
 - Slow transistors with low passives at 1.62 V and 85 C is judged on Zt, bandwidth, peaking and
   noise alone, without mismatch samples (Zt 68.2 to 70.1 dBOhm, bandwidth 757 to 811 MHz,
-  peaking 0.11 to 0.18 dB, noise 108.7 to 113.1 nA at VTUNE 0.67, 0.9 and 1.13 V); the margins,
+  peaking 0.11 to 0.18 dB, noise 108.8 to 113.2 nA at VTUNE 0.67, 0.9 and 1.13 V); the margins,
   wake and light rows are not run there.
+- Fast transistors with high passives at 1.98 V and -40 C is judged on the wake alone, without
+  mismatch samples (309.3, 277.2 and 250.4 ns at VTUNE 0.67, 0.9 and 1.13 V), so COUNT above
+  covers no mismatch spread there. Its Zt (73.7 to 75.4 dBOhm), bandwidth (503 to 568 MHz),
+  peaking (0.18 dB at most), noise (68.8 nA at most) and margins (M1 64.5 mV or more) held in one
+  run outside CI (`signoff sim signoff/crossing.toml ac noise wake --corner ff_highrc_cold
+  --samples 0 --at vtune_nom=0.67,0.9,1.13`) and are not rows.
+- At fast transistors with high passives, 1.98 V and 85 C, M1 leaves saturation: its margin is
+  -35.8 to -6.4 mV over the trim range against the project's 50 (pending), with the level-shift
+  sources off. Zt (71.7 to 73.3 dBOhm), bandwidth (369 to 409 MHz), peaking (0 dB), noise (82.4 nA
+  at most) and the wake (204.3 ns at most) held there in one run outside CI (the same command with
+  `--at temp=85`); no row holds that crossing.
 - The crossings of slow transistors with low passives at -40 C and with high passives at 1.98 V
   and -40 C were run once outside CI, with no mismatch samples (Design failures, Crossings);
   every figure held at the nominal VTUNE.

@@ -239,7 +239,10 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   fast up slew winds up faster); a 0.42/1.5 detector, 4 to 34 ns shorter with 7 to 16 mV less NB
   margin. Layout: the narrow device put both drain and source buses at its middle (NB shorted to
   PD, 12 DRC errors); the source is now led to the ring and the RDY strap runs over the PD strap
-  to XMCL's lower gate.
+  to XMCL's lower gate. In the CI run of 655c21b other figures moved a little against 7d67a07's:
+  the noise up to 0.12 nA (97.8 nA at ff, 113.2 nA at the slow crossing), the lowest Zt sample
+  from 69.95 to 69.70 dBOhm (ff), the offset's sigma from 11.5 to 11.1 mV; the cause was not
+  traced.
 - **M1 in triode at fast transistors, high passives, 1.98 V, 85 C.** Found with the run above
   and not mended here (pending; `signoff sim signoff/crossing.toml wake --corner ff_highrc_cold
   --samples 0 --at temp=85`): M1's margin is -35.8 to -6.4 mV over the trim range, with the
