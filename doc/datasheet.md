@@ -40,7 +40,7 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 | pin | kind | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; one ground |
-| IIN | analog in | photodiode cathode; DC set inside, 0.74 (ff) to 0.86 V (ss) (the model bench's .op of the receiver at the five corners, CI run of 7d67a07) |
+| IIN | analog in | photodiode cathode; DC set inside, 0.74 (ff) to 0.86 V (ss) (the model bench's .op of the receiver at the five corners, CI run of 655c21b) |
 | OUT | analog out | drives 200 fF; dark level 0.40 V at tt, 0.355 to 0.441 V at the five corners (model bench, the dark level from the .op, CI run of 655c21b); falls with light |
 | PD | digital in | high powers every branch down (0.056 uA at ff, 1.98 V, 85 C), low wakes |
 | VTUNE | analog in | a gate only; trims the gyrator's Y current; nominal 0.9 V; trim range 0.67 to 1.13 V (below) |
@@ -68,7 +68,7 @@ holds at the nominal VTUNE of 0.9 V unless its row names another.
 From one run of `.ci/run` on a clean clone of 655c21b (`make test`: pytest, the drawn blocks and
 macro, then `signoff run` on `signoff/gleam-link.toml`, SIGNOFF OPEN with only pending rows
 failing, `signoff/crossing.toml`, SIGNOFF PASS, and `signoff/core.toml`, SIGNOFF OPEN with only
-gl_wires' LVS, a pending tool item, failing), the five tables below are the output of `python3
+gl_wires' LVS, a pending tool item, failing), the six tables below are the output of `python3
 doc/table.py` on that run's `build/signoff/`.
 
 | row | limit | on | tt | ss | ss_hot | ff | ff_cold |

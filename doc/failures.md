@@ -237,9 +237,12 @@ the last revision; the first runs used a tt deck with the crossing's header in f
   runs, the schematic replica over the extracted blocks, 423.0 ns at the nominal VTUNE before): the
   loop capacitor halved, 386.5 ns alone and 348.6 ns with the new detector against its 332.0 (the
   fast up slew winds up faster); a 0.42/1.5 detector, 4 to 34 ns shorter with 7 to 16 mV less NB
-  margin. Layout: the narrow device put both drain and source buses at its middle (NB shorted to
-  PD, 12 DRC errors); the source is now led to the ring and the RDY strap runs over the PD strap
-  to XMCL's lower gate. In the CI run of 655c21b other figures moved a little against 7d67a07's:
+  margin. Layout: the first redraw gave 12 DRC errors and NB shorted to PD, since the narrow
+  device's drain and source buses both fell at its middle and the NB line, drawn at its gate,
+  moved down among the row's straps; the source is now led to the ring and the NB line keeps its
+  height. The second left the RDY strap at the PD strap to XMCL's lower gate (2 metal-2 spacing
+  errors); it now runs 0.6 um higher. Measurement: the first scratch runner lacked signoff's ngspice
+  start-up lines (hsa compatibility) and gave 342.0 ns where signoff gives 425.4; it now uses them. In the CI run of 655c21b other figures moved a little against 7d67a07's:
   the noise up to 0.12 nA (97.8 nA at ff, 113.2 nA at the slow crossing), the lowest Zt sample
   from 69.95 to 69.70 dBOhm (ff), the offset's sigma from 11.5 to 11.1 mV; the cause was not
   traced.

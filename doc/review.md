@@ -30,7 +30,7 @@ README's tables are from the CI run of 655c21b.
 | DR16 | powerup bench `settle_ns`; fault no_startup_powerup | OUT settles 0 (ss) to 8.4 ns (ff) after the ramp ends, CI run of 655c21b |
 | DR17 | project rows m1_saturation, post_saturation; rows zt, bw, peaking at ss and ff | the replica holds its M2 at 1.6 NB units; main and replica unit currents agree to the microampere at the five corners (scratch operating points) |
 | DR18 | wake row with 30 samples at every corner; rewake row | wake 280.5 ns at the longest of 150 (ff), 186 to 272 ns at the other corners; rewake 137 to 266 ns, CI run of 655c21b; 309.3 ns at fast transistors, high passives, 1.98 V, -40 C (DR34) |
-| DR19 | noise row; noise bench `replica_share_pct` | noise met at every corner; the replica's share of the noise power is 11.5 (ff) to 18.7 % (ff_cold), 14.1 % at tt, and 17.3 % at the ff, 1.62 V, 85 C crossing, the noise logs of the CI run of 655c21b; still over the plan's 20 nA budget (the model's separate run of the replica gave 32 to 45 nA before gl_dcr) |
+| DR19 | noise row; noise bench `replica_share_pct` | noise met at every corner; the replica's share of the noise power is 11.4 (ff) to 18.7 % (ff_cold), 14.1 % at tt, and 17.3 % at the ff, 1.62 V, 85 C crossing, the noise logs of the CI run of 655c21b; still over the plan's 20 nA budget (the model's separate run of the replica gave 32 to 45 nA before gl_dcr) |
 | DR20 | startup row; wake row | no pulse anywhere; VLS is released by a level detector on NB, at a PD edge and at power-up alike |
 | DR21 | project row post_saturation | 128.5 (ss) to 515.4 mV (ff), CI run of 655c21b; 115.3 mV at slow transistors, low passives, 1.62 V, -40 C (crossing, once outside CI with a5049ca) |
 | R1 | project row rewake, PD high 5, 40 and 150 ns | see DR18 |
